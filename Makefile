@@ -7,6 +7,8 @@ CORNER  ?= typ
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# rtl.mk has rules of its own, so the default goal is named here
+.DEFAULT_GOAL := all
 include rtl/rtl.mk
 
 .PHONY: all deps pulse check test signoff headroom review plots clean

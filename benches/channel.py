@@ -65,7 +65,9 @@ class Context:
             c = CORNERS[corner]
             self.corner = corner
             self.vdd, self.temp, self.vddd = c["vdd"], c["temp"], c["vdd"]
-            self.folder = ROOT / "build" / "benches" / bench / corner
+            # DG_RUNS gives each worker its own run folder
+            runs = pathlib.Path(os.environ.get("DG_RUNS", ROOT / "build" / "benches"))
+            self.folder = runs / bench / corner
             self.header = spice.kit_header(c["process"], temp=c["temp"], vdd=c["vdd"])
             self.cells = spice.circuit(*LEAVES, *LEVELS)
         self.folder.mkdir(parents=True, exist_ok=True)

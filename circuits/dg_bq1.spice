@@ -6,7 +6,7 @@
 *   C1 dv1/dt = gin vin - gd v1 - gfb v2
 *   C2 dv2/dt = g21 v1
 
-.subckt dg_bq1 inp inn outp outn c0 c1 c2 c3 vf vss
+.subckt dg_bq1 inp inn outp outn fbp fbn c0 c1 c2 c3 vf vss
 
 * input gin, 3 units, crossed
 xgin1 inn inp v1p v1n vf vss dg_gm
@@ -19,9 +19,9 @@ xg21b v1n v1p outp outn vf vss dg_gm
 xg21c v1n v1p outp outn vf vss dg_gm
 
 * feedback gfb, 3 units
-xgfb1 outp outn v1p v1n vf vss dg_gm
-xgfb2 outp outn v1p v1n vf vss dg_gm
-xgfb3 outp outn v1p v1n vf vss dg_gm
+xgfb1 fbp fbn v1p v1n vf vss dg_gm
+xgfb2 fbp fbn v1p v1n vf vss dg_gm
+xgfb3 fbp fbn v1p v1n vf vss dg_gm
 
 * damping gd, 5 units self-connected
 xgd1 v1p v1n v1p v1n vf vss dg_gm

@@ -9,7 +9,7 @@
 * the outer loop gfo from the output. Signs come from crossed wires: gin and
 * g21 are crossed, the feedback and damping cells are not.
 
-.subckt dg_bq2 inp inn outp outn c0 c1 c2 c3 vf vss
+.subckt dg_bq2 inp inn outp outn f4p f4n f7p f7n c0 c1 c2 c3 vf vss
 
 * input gin, 4 units, crossed
 xgin1 inn inp v1p v1n vf vss dg_gm
@@ -24,12 +24,12 @@ xg21c v1n v1p outp outn vf vss dg_gm
 xg21d v1n v1p outp outn vf vss dg_gm
 
 * inner feedback gfi, 2 units
-xgfi1 outp outn v1p v1n vf vss dg_gm
-xgfi2 outp outn v1p v1n vf vss dg_gm
+xgfi1 f4p f4n v1p v1n vf vss dg_gm
+xgfi2 f4p f4n v1p v1n vf vss dg_gm
 
 * outer feedback gfo, 2 units
-xgfo1 outp outn v1p v1n vf vss dg_gm
-xgfo2 outp outn v1p v1n vf vss dg_gm
+xgfo1 f7p f7n v1p v1n vf vss dg_gm
+xgfo2 f7p f7n v1p v1n vf vss dg_gm
 
 * damping gd, 5 units self-connected
 * G/gd = 0.80 ideal: with four units at L = 0.25 um excess phase lifted Q

@@ -6,9 +6,10 @@
 * amplifier holds the two outputs equal, which leaves gm = 1/(4 kohm)
 * whatever the output conductance of the units.
 
-.subckt dg_replica en vf vt vdd vss
-xamp  en o1 o2 g vf vdd vss     dg_replica_amp
-xrail g  o1 o2 vf vt vdd vss    dg_replica_rail
+.subckt dg_replica en vf vt gf gfp gt gtp vdd vss
+xamp  en o1 o2 gf vf vdd vss    dg_replica_amp
+xrail gfp gtp o1 o2 vf vt vdd vss dg_replica_rail
+rtie  gt gf 1
 .ends dg_replica
 
 
@@ -84,14 +85,14 @@ cwz   z   vss 2f
 * Pass devices, decoupling and replica
 * ============================================================================
 
-.subckt dg_replica_rail g o1 o2 vf vt vdd vss
+.subckt dg_replica_rail g gt o1 o2 vf vt vdd vss
 
 * pass devices
 * Fully on they leave 16 mV across at ss, -20 C, 1.14 V with 2.8 mA on VF,
 * against 40 mV in the headroom budget. xmpt is 5/4 of xmpf, at
 * the same current density: the filter draws about 1.0 mA, the TIA 1.3 mA.
 xmpf  vf  g vdd vdd sg13_lv_pmos w=640u l=0.13u ng=32 ad=121.6p as=127.6p pd=652.2u ps=692.8u
-xmpt  vt  g vdd vdd sg13_lv_pmos w=800u l=0.13u ng=40 ad=152p   as=158p   pd=816u   ps=856u
+xmpt  vt  gt vdd vdd sg13_lv_pmos w=800u l=0.13u ng=40 ad=152p   as=158p   pd=816u   ps=856u
 
 * decoupling
 * 5.4 pF on VF and 4.1 pF on VT hold the cells' switching currents

@@ -5,7 +5,7 @@
 * half, the transimpedance is 2 RF A/(1+A) Rm/(Rm + RF/(1+A)), which is
 * 1 kohm (60 dBohm) for RF near 600 ohm at a loop gain A of 8.
 
-.subckt dg_tia inp inn outp outn vt vss
+.subckt dg_tia inp inn outp outn rfp rfn vt vss
 
 * inverters
 * L = 0.18 um keeps the trip point of the filter cells, so the output
@@ -20,8 +20,8 @@ xmpn outn inn vt  vt  sg13_lv_pmos w=400u l=0.18u ng=32 ad=68p   as=68p   pd=480
 * 700 ohm: the filter loses 1.6 dB at DC, which the TIA makes up; the
 * loop gain is 8.1 at typ with the mixer model. 2 um wide, so the contacts
 * add 34 ohm
-xrfp outp inp vss rppd w=2u l=5.1u
-xrfn outn inn vss rppd w=2u l=5.1u
+xrfp rfp inp vss rppd w=2u l=5.1u
+xrfn rfn inn vss rppd w=2u l=5.1u
 
 * wire loads
 cwip inp  vss 10f
