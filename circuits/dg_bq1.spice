@@ -51,8 +51,9 @@ xdf1 vf vss cap_cmim w=26u l=26u
 xdf2 vf vss cap_cmim w=26u l=26u
 
 * wire loads
-cwv1p v1p  vss 5f
-cwv1n v1n  vss 5f
-cwv2p outp vss 5f
-cwv2n outn vss 5f
+* 5 fF of route and 3 fF of array top plate a node
+cwv1p v1p  vss 8f
+cwv1n v1n  vss 8f
+cwv2p outp vss 8f
+cwv2n outn vss 8f
 .ends dg_bq1

@@ -3,7 +3,9 @@
 * ============================================================================
 * Bit k switches 2^k unit capacitors, each its own instance so that every
 * unit takes its own mismatch draw. A set bit ties the bottom plates to bot
-* (vss in the filter, the driven plate in the injector).
+* (vss in the filter, the driven plate in the injector). The cell holds
+* devices only, so a drawn section can hold it; the level above carries the
+* wire load of its top plate.
 
 .subckt dg_capbank top bot c0 c1 c2 c3 vss cu=2.9u cf=7u wsu=1u
 
@@ -34,11 +36,4 @@ xsw0 b0 c0 bot vss sg13_lv_nmos w={1*wsu} l=0.13u ng=1 ad={1*wsu*0.3u} as={1*wsu
 xsw1 b1 c1 bot vss sg13_lv_nmos w={2*wsu} l=0.13u ng=2 ad={2*wsu*0.3u} as={2*wsu*0.3u} pd={2*(2*wsu+0.6u)} ps={2*(2*wsu+0.6u)}
 xsw2 b2 c2 bot vss sg13_lv_nmos w={4*wsu} l=0.13u ng=4 ad={4*wsu*0.3u} as={4*wsu*0.3u} pd={4*(2*wsu+0.6u)} ps={4*(2*wsu+0.6u)}
 xsw3 b3 c3 bot vss sg13_lv_nmos w={8*wsu} l=0.13u ng=8 ad={8*wsu*0.3u} as={8*wsu*0.3u} pd={8*(2*wsu+0.6u)} ps={8*(2*wsu+0.6u)}
-
-* wire loads
-cwtop top vss 3f
-cwb0  b0  vss 0.3f
-cwb1  b1  vss 0.5f
-cwb2  b2  vss 1f
-cwb3  b3  vss 2f
 .ends dg_capbank

@@ -21,10 +21,4 @@ xrnp snp vss vss rppd w=0.5u l={rsl}
 xrpp vf  spp vss rppd w=0.5u l={rsl}
 xrnn snn vss vss rppd w=0.5u l={rsl}
 xrpn vf  spn vss rppd w=0.5u l={rsl}
-
-* wire loads
-cwsnp snp vss 0.5f
-cwspp spp vss 0.5f
-cwsnn snn vss 0.5f
-cwspn spn vss 0.5f
 .ends dg_gm

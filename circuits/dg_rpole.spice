@@ -30,6 +30,7 @@ xan outn vss c0 c1 c2 c3 vss dg_capbank cu=3.2u cf=1.2u
 xdf1 vf vss cap_cmim w=26u l=26u
 
 * wire loads
-cwop outp vss 5f
-cwon outn vss 5f
+* 5 fF of route and 3 fF of array top plate a node
+cwop outp vss 8f
+cwon outn vss 8f
 .ends dg_rpole
