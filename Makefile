@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
 
-.PHONY: all deps pulse check test signoff headroom review plots clean
+.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots clean
 
 # -----------------------------------------------------------------------------
 # Main job: the pulse bench at one corner
@@ -42,6 +42,13 @@ headroom: deps
 
 review: deps rtl
 	$(PYTHON) benches/review.py --corner $(CORNER)
+
+# records too long for CI, written to doc/crossings.md and doc/mismatch.md
+crossings: deps rtl
+	$(PYTHON) benches/records.py crossings
+
+mismatch: deps rtl
+	$(PYTHON) benches/records.py mismatch
 
 # datasheet curves: the pulse and ac benches at typ, then the PNG files
 plots: deps rtl

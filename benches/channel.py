@@ -23,20 +23,32 @@ LEVELS = ["dg_injector", "dg_replica", "dg_bq2", "dg_bq1", "dg_rpole", "dg_chann
 
 # Test mode
 # code at which the filter is nominal at typ, and the injector's R C is 1 ns
-NOMINAL_CODE = 3
+NOMINAL_CODE = 7
 TRIM_SWEEPS = 5                  # sweeps allowed for injector and filter code to agree
-TAU_INJ = 1.229e3 * 0.814e-12    # feed rppd times the injector array at code 3
+TAU_INJ = 1.229e3 * 0.814e-12    # feed rppd times the injector array at code 7
 LOAD_F = 150e-15                 # next stage and test buffer, per side
 VINJ = 0.30
 CLOCK_NS = 4.0
 SWEEP_STOP_NS = 280.0
 
-# Corners for runs outside signoff, as in the locked limits
+# Corners for runs outside signoff: the locked ones, then the crossings that
+# the specification's ranges allow, each trimmed at 27 C and 1.20 V with its
+# own process and passives
 CORNERS = {
-    "typ":       dict(process="tt", vdd=1.20, temp=27),
-    "slow_cold": dict(process="ss", vdd=1.14, temp=-20),
-    "slow_hot":  dict(process="ss", vdd=1.14, temp=85),
-    "fast_cold": dict(process="ff", vdd=1.26, temp=-20),
+    "typ":           dict(process="tt", vdd=1.20, temp=27),
+    "slow_cold":     dict(process="ss", vdd=1.14, temp=-20),
+    "slow_hot":      dict(process="ss", vdd=1.14, temp=85),
+    "fast_cold":     dict(process="ff", vdd=1.26, temp=-20),
+}
+CROSSINGS = {
+    "ss_bcs_cold":   dict(process="ss", res="bcs", cap="bcs", vdd=1.14, temp=-20),
+    "ss_wcs_hot_hv": dict(process="ss", res="wcs", cap="wcs", vdd=1.26, temp=85),
+    "ff_bcs_hot_lv": dict(process="ff", res="bcs", cap="bcs", vdd=1.14, temp=85),
+    "ff_wcs_cold":   dict(process="ff", res="wcs", cap="wcs", vdd=1.26, temp=-20),
+    "sf_typ":        dict(process="sf", vdd=1.20, temp=27),
+    "fs_typ":        dict(process="fs", vdd=1.20, temp=27),
+    "sf_cold_lv":    dict(process="sf", vdd=1.14, temp=-20),
+    "fs_cold_lv":    dict(process="fs", vdd=1.14, temp=-20),
 }
 
 
@@ -60,15 +72,20 @@ class Context:
             self.header = f".include {header}\n"
             self.cells = f".include {netlist}\n" + spice.circuit(*LEVELS)
         else:
-            if corner not in CORNERS:
+            c = {**CORNERS, **CROSSINGS}.get(corner)
+            if c is None:
                 raise SystemExit(f"{bench}: unknown corner {corner}")
-            c = CORNERS[corner]
             self.corner = corner
             self.vdd, self.temp, self.vddd = c["vdd"], c["temp"], c["vdd"]
             # DG_RUNS gives each worker its own run folder
             runs = pathlib.Path(os.environ.get("DG_RUNS", ROOT / "build" / "benches"))
             self.folder = runs / bench / corner
-            self.header = spice.kit_header(c["process"], temp=c["temp"], vdd=c["vdd"])
+            # DG_SEED draws the kit's mismatch, for the mismatch record
+            seed = os.environ.get("DG_SEED")
+            self.header = spice.kit_header(c["process"], c.get("res"), c.get("cap"),
+                                           c["temp"], c["vdd"], seed)
+            if seed is not None:
+                self.folder = self.folder.parent / f"{corner}_seed{int(seed)}"
             self.cells = spice.circuit(*LEAVES, *LEVELS)
         self.folder.mkdir(parents=True, exist_ok=True)
 

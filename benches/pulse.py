@@ -11,8 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import channel, spice  # noqa: E402
 from measure import figures, target  # noqa: E402
 
-# Mixer pulse: a 0.4 ns triangle of current, short against the 250 MHz band,
-# sized for about 100 mV of output peak at 60 dBohm
+# Mixer pulse: a 0.4 ns triangle of current, short against the 250 MHz band.
+# Its 64 fC give an output peak near 47 mV on the ideal target at 60 dBohm.
 PULSE_START = 2e-9
 PULSE_WIDTH = 0.4e-9
 PULSE_PEAK = 0.32e-3

@@ -45,27 +45,41 @@ def charge_and_delay(ctx):
           f"pulses moved by {shift * 1e12:.0f} ps")
 
 
-def biquads_alone(ctx):
-    # each section's own response: its output over its input inside the channel
-    for code in R7_CODES:
-        analysis = """ac dec 40 1meg 5g
+def sections(ctx, code):
+    """Each section's own response inside the channel at one code, and the
+    channel's shape ratios."""
+    analysis = """ac dec 40 1meg 5g
+let tia = v(xdut.tn) - v(xdut.tp)
 let hbq2 = (v(xdut.b2p) - v(xdut.b2n)) / (v(xdut.tn) - v(xdut.tp))
 let hbq1 = (v(xdut.b1p) - v(xdut.b1n)) / (v(xdut.b2p) - v(xdut.b2n))
+let hrp = (v(outp) - v(outn)) / (v(xdut.b1p) - v(xdut.b1n))
+let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata biquads.txt hbq2 hbq1"""
-        deck = channel.static_deck(ctx, code, analysis, "iin inn inp dc 0 ac 1",
-                                   f"biquads at code {code}")
-        channel.run_static(ctx, deck, f"biquads_{code}")
-        data = figures.read_wrdata(ctx.folder / "biquads.txt")
-        freq = np.real(data["frequency"])
-        for name, f_max in (("bq2", 1.2e9), ("bq1", 0.9e9)):
-            f0, q, gain = figures.fit_biquad(freq, data[f"h{name}"], f_max)
-            print(f"R7: {name.upper()} at code {code:2d}: f0 {f0 / 1e6:6.1f} MHz, Q {q:.3f}, "
-                  f"DC gain {gain:.3f} (fit up to {f_max / 1e9:.1f} GHz)")
+wrdata sections.txt tia hbq2 hbq1 hrp vdiff"""
+    deck = channel.static_deck(ctx, code, analysis, "iin inn inp dc 0 ac 1",
+                               f"sections at code {code}")
+    channel.run_static(ctx, deck, f"sections_{code}")
+    data = figures.read_wrdata(ctx.folder / "sections.txt")
+    freq = np.real(data["frequency"])
+    tia = data["tia"]
+    pole, rt = figures.fit_real_pole(freq, tia, 0.4e9)
+    print(f"code {code:2d}: TIA {20 * np.log10(abs(tia[0])):.2f} dBohm, "
+          f"-3 dB at {figures.bandwidth_hz(freq, np.abs(tia)) / 1e6:.0f} MHz, "
+          f"real-pole fit {pole / 1e6:.0f} MHz")
+    for name, label, f_max in (("hbq2", "BQ2", 1.2e9), ("hbq1", "BQ1", 0.9e9)):
+        f0, q, gain = figures.fit_biquad(freq, data[name], f_max)
+        print(f"code {code:2d}: {label} f0 {f0 / 1e6:6.1f} MHz, Q {q:.3f}, DC gain {gain:.3f}")
+    pole, gain = figures.fit_real_pole(freq, data["hrp"], 0.8e9)
+    print(f"code {code:2d}: RPOLE {pole / 1e6:6.1f} MHz, DC gain {gain:.3f}")
+    vdiff = np.abs(data["vdiff"])
+    ratios = figures.shape_ratios(freq, vdiff)
+    print(f"code {code:2d}: channel {20 * np.log10(vdiff[0]):.2f} dBohm, "
+          f"f3 {figures.bandwidth_hz(freq, vdiff) / 1e6:.1f} MHz, ratios "
+          + " ".join(f"{r:.3f}" for r in ratios) + " (target 1.411 1.991 2.606)")
 
 
-def hd3_sections(ctx, code=3, drive=150e-6, f0=50e6):
+def hd3_sections(ctx, code=7, drive=150e-6, f0=50e6):
     """HD3 at every section output for one drive, to find the block that makes it."""
     nodes = {"TIA": "xdut.tp xdut.tn", "BQ2": "xdut.b2p xdut.b2n",
              "BQ1": "xdut.b1p xdut.b1n", "channel": "outp outn"}
@@ -96,7 +110,8 @@ def main():
     args = parser.parse_args()
     ctx = channel.Context("review", args.corner)
     print(f"review runs at {ctx.corner}; sweeps at 27 C and 1.20 V with injector code {SWEEP_CODE}")
-    biquads_alone(ctx)
+    for code in R7_CODES:
+        sections(ctx, code)
     hd3_sections(ctx)
     charge_and_delay(ctx)
 

@@ -16,6 +16,8 @@ CORNER_LIBS = {
     "tt": ("mos_tt", "res_typ", "cap_typ"),
     "ss": ("mos_ss", "res_wcs", "cap_wcs"),
     "ff": ("mos_ff", "res_bcs", "cap_bcs"),
+    "sf": ("mos_sf", "res_typ", "cap_typ"),
+    "fs": ("mos_fs", "res_typ", "cap_typ"),
 }
 
 # Errors that ngspice reports without a non-zero exit. Gmin stepping may fail
@@ -32,17 +34,22 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_header(process="tt", res=None, cap=None, temp=27, vdd=1.2):
+def kit_header(process="tt", res=None, cap=None, temp=27, vdd=1.2, seed=None):
+    """Kit corner libraries; with a seed, their mismatch sections and the
+    seed that repeats the draw (it must be in the netlist, not in .control)."""
     mos, res_default, cap_default = CORNER_LIBS[process]
-    res = res or res_default
-    cap = cap or cap_default
-    return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]) + "\n"
+    res = "res_" + res if res else res_default
+    cap = "cap_" + cap if cap else cap_default
+    suffix = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib {mos}{suffix}",
+        f".lib {MODELS}/cornerRES.lib {res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib {cap}{suffix}",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
 
 
 def write_spiceinit(folder):

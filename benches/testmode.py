@@ -14,7 +14,7 @@ from measure import figures  # noqa: E402
 from tester import procedure  # noqa: E402
 
 # Nodes printed for the design review: TIA outputs and injector plates
-EXTRA = "v(xdut.tp) v(xdut.tn) v(xdut.xinj.swp) v(xdut.xinj.bpp) v(fire) v(vinj)"
+EXTRA = "v(xdut.tp) v(xdut.tn) v(xdut.xcore.xinj.swp) v(xdut.xcore.xinj.bpp) v(fire) v(vinj)"
 
 
 def main():
@@ -52,7 +52,7 @@ def main():
     # charges with its own 1 ns time constant, which shapes the pulse
     fire = data["v(fire)"]
     fire_rise = t[np.argmax((t > fire_time - 1e-9) & (fire > 0.5 * np.max(fire)))]
-    for node, label in (("v(xdut.xinj.swp)", "INP switch node"), ("v(xdut.xinj.bpp)", "INP plate")):
+    for node, label in (("v(xdut.xcore.xinj.swp)", "INP switch node"), ("v(xdut.xcore.xinj.bpp)", "INP plate")):
         for delay in (0.2e-9, 1.3e-9):
             share = np.interp(fire_rise + delay, t, data[node]) / channel.VINJ
             local = np.interp(fire_rise + delay, t, data[node]) / np.interp(fire_rise + delay, t, data["v(vinj)"])

@@ -26,16 +26,16 @@ xsn1 swn fireb vinj vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=7.2p as=7.2p pd=50u 
 xsn0 swn firet vss  vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=7.2p as=7.2p pd=50u ps=50u
 
 * feed resistors
-* 1.23 kohm against 0.81 pF at code 3, the code at which the filter is
+* 1.23 kohm against 0.81 pF at code 7, the code at which the filter is
 * nominal at typ, so the injector and filter scale from the same centre
 xrip swp bpp vss rppd w=1u l=4.47u
 xrin swn bpn vss rppd w=1u l=4.47u
 
 * arrays
-* lsb 42 fF on a fixed part of 16 lsb, the filter's ratios; 0.81 pF
-* at code 3 gives the 100 mV pulse
-xap inp bpp i0 i1 i2 i3 vss dg_capbank cu=5.25u cf=21.37u wsu=2u
-xan inn bpn i0 i1 i2 i3 vss dg_capbank cu=5.25u cf=21.37u wsu=2u
+* lsb 35 fF on a fixed part of 16.1 lsb, the filter's ratios; 0.81 pF
+* at code 7 gives the 100 mV pulse
+xap inp bpp i0 i1 i2 i3 vss dg_capbank cu=4.85u cf=19.45u wsu=2u
+xan inn bpn i0 i1 i2 i3 vss dg_capbank cu=4.85u cf=19.45u wsu=2u
 
 * VINJ decoupling
 * 8 pF on chip, so the plate current of a firing is drawn locally; VINJ

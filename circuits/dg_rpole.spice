@@ -1,30 +1,36 @@
 * ============================================================================
 * dg_rpole.spice     real-pole section of the cascade
 * ============================================================================
-* gin and the self-connected load gl are 3 units each (0.75 mS), sized for
-* 334 MHz on 358 fF per side, of which 150 fF is the next stage and the
-* test buffer. Alone it measures near 420 MHz at typ, because the node
-* carries less than planned, which takes up part of the TIA's pole.
+* gin = 6 and gl = 4 units give back a gain of 1.5 (1.38 with the cells'
+* output conductance), so the sections ahead run at the lower swing of the
+* level plan and the chain still makes 60 dBohm. gl on about 410 fF a side at
+* code 7, of which 150 fF is the next stage and the test buffer, puts the
+* pole near 390 MHz, which with the TIA's own roll-off stands for the
+* target's real pole.
 
 .subckt dg_rpole inp inn outp outn c0 c1 c2 c3 vf vss
 
-* input gin, 3 units, crossed
+* input gin, 6 units, crossed
 xgin1 inn inp outp outn vf vss dg_gm
 xgin2 inn inp outp outn vf vss dg_gm
 xgin3 inn inp outp outn vf vss dg_gm
+xgin4 inn inp outp outn vf vss dg_gm
+xgin5 inn inp outp outn vf vss dg_gm
+xgin6 inn inp outp outn vf vss dg_gm
 
-* load gl, 3 units self-connected
+* load gl, 4 units self-connected
 xgl1 outp outn outp outn vf vss dg_gm
 xgl2 outp outn outp outn vf vss dg_gm
 xgl3 outp outn outp outn vf vss dg_gm
+xgl4 outp outn outp outn vf vss dg_gm
 
 * common mode
 xcm1 outp outn vf vss dg_cm
 
 * trim arrays
-* lsb 15.5 fF (4.33 % of 358 fF)
-xap outp vss c0 c1 c2 c3 vss dg_capbank cu=3.2u cf=1.2u
-xan outn vss c0 c1 c2 c3 vss dg_capbank cu=3.2u cf=1.2u
+* lsb 4.33 % of the node at code 7
+xap outp vss c0 c1 c2 c3 vss dg_capbank cu=3.6u cf=5.2u
+xan outn vss c0 c1 c2 c3 vss dg_capbank cu=3.6u cf=5.2u
 
 * rail decoupling
 xdf1 vf vss cap_cmim w=26u l=26u

@@ -3,25 +3,25 @@
 * ============================================================================
 * One inverter per side on the rail vt. With the mixer model's 1 kohm per
 * half, the transimpedance is 2 RF A/(1+A) Rm/(Rm + RF/(1+A)), which is
-* 1 kohm (60 dBohm) for RF near 600 ohm at a loop gain A of 8.
+* 0.8 kohm (58 dBohm) for RF near 490 ohm at a loop gain A of 8. The real
+* pole gives back the rest of the channel's 60 dBohm.
 
 .subckt dg_tia inp inn outp outn rfp rfn vt vss
 
 * inverters
-* L = 0.18 um keeps the trip point of the filter cells, so the output
-* common mode matches the next stage's input. 0.65 mA a side gives a loop
-* gain near 8 against the mixer's 1 pF and the injector's 0.9 pF.
-xmnp outp inp vss vss sg13_lv_nmos w=160u l=0.18u ng=32 ad=27.2p as=27.2p pd=192u ps=192u
-xmpp outp inp vt  vt  sg13_lv_pmos w=400u l=0.18u ng=32 ad=68p   as=68p   pd=480u ps=480u
-xmnn outn inn vss vss sg13_lv_nmos w=160u l=0.18u ng=32 ad=27.2p as=27.2p pd=192u ps=192u
-xmpn outn inn vt  vt  sg13_lv_pmos w=400u l=0.18u ng=32 ad=68p   as=68p   pd=480u ps=480u
+* 400 um a side: the gate-drain capacitance sits across RF, so a wider
+* inverter lowers the TIA's own pole. L = 0.18 um keeps the filter cells'
+* trip point, and VT sets the current for a loop gain of 8.4 at typ.
+xmnp outp inp vss vss sg13_lv_nmos w=115u l=0.18u ng=24 ad=19.6p as=19.6p pd=138u ps=138u
+xmpp outp inp vt  vt  sg13_lv_pmos w=285u l=0.18u ng=24 ad=48.5p as=48.5p pd=342u ps=342u
+xmnn outn inn vss vss sg13_lv_nmos w=115u l=0.18u ng=24 ad=19.6p as=19.6p pd=138u ps=138u
+xmpn outn inn vt  vt  sg13_lv_pmos w=285u l=0.18u ng=24 ad=48.5p as=48.5p pd=342u ps=342u
 
 * feedback
-* 700 ohm: the filter loses 1.6 dB at DC, which the TIA makes up; the
-* loop gain is 8.1 at typ with the mixer model. 2 um wide, so the contacts
-* add 34 ohm
-xrfp rfp inp vss rppd w=2u l=5.1u
-xrfn rfn inn vss rppd w=2u l=5.1u
+* 2 um wide, so the contacts add 34 ohm to the 455 ohm of the body.
+* rfp and rfn are joined to the outputs one level up.
+xrfp rfp inp vss rppd w=2u l=3.5u
+xrfn rfn inn vss rppd w=2u l=3.5u
 
 * wire loads
 cwip inp  vss 10f

@@ -363,6 +363,30 @@ def fit_biquad(freq, response, f_max):
     return x0 * scale / (2 * np.pi), c / (b * x0), 1 / c
 
 
+def fit_real_pole(freq, response, f_max):
+    """Pole frequency and DC gain of K/(1 + s/wp) fitted to a complex
+    response up to f_max. 1/H is 1/K + s/(K wp), so the fit is linear."""
+    freq, response = _sweep(freq, response)
+    if not np.iscomplexobj(response):
+        raise ValueError("the pole fit needs a complex response")
+    band = freq <= f_max
+    if np.count_nonzero(band) < 3:
+        raise ValueError(f"fewer than 3 points below {f_max:g} Hz")
+    inverse = 1 / response[band]
+    omega = 2 * np.pi * freq[band]
+    c = float(np.mean(inverse.real))
+    b = float(np.sum(inverse.imag * omega) / np.sum(omega ** 2))
+    if b <= 0 or c <= 0:
+        raise ValueError("the response is not a low-pass real pole")
+    return c / b / (2 * np.pi), 1 / c
+
+
+def shape_ratios(freq, mag):
+    """The -6, -12 and -20 dB frequencies over the -3 dB frequency."""
+    f3 = bandwidth_hz(freq, mag)
+    return tuple(bandwidth_hz(freq, mag, drop_db=drop) / f3 for drop in (6.0, 12.0, 20.0))
+
+
 # -----------------------------------------------------------------------------
 # Worst-case pickers
 # -----------------------------------------------------------------------------

@@ -444,3 +444,33 @@ def test_crosses_unity_rejects_garbled_sweep():
     freq = np.logspace(6, 10, 200)
     with pytest.raises(ValueError):
         figures.crosses_unity(freq[::-1], two_pole_loop(freq, 10.0, 1e7, 1e9))
+
+
+# -----------------------------------------------------------------------------
+# Real pole fit and shape ratios
+# -----------------------------------------------------------------------------
+
+def test_real_pole_fit_recovers_pole_and_gain():
+    freq = np.logspace(6, 9.5, 200)
+    response = 1.25 / (1 + 1j * freq / 380e6)
+    pole, gain = figures.fit_real_pole(freq, response, 1e9)
+    assert pole == pytest.approx(380e6, rel=1e-6)
+    assert gain == pytest.approx(1.25, rel=1e-6)
+
+
+def test_real_pole_fit_refuses_a_magnitude_and_a_high_pass():
+    freq = np.logspace(6, 9.5, 200)
+    with pytest.raises(ValueError):
+        figures.fit_real_pole(freq, np.abs(1 / (1 + 1j * freq / 380e6)), 1e9)
+    with pytest.raises(ValueError):
+        figures.fit_real_pole(freq, 1j * freq / 380e6 / (1 + 1j * freq / 380e6), 1e9)
+
+
+def test_shape_ratios_of_the_target_and_of_a_wider_filter():
+    freq = np.logspace(6, 9.8, 1200)
+    ratios = figures.shape_ratios(freq, np.abs(target.transfer(freq)))
+    assert ratios == pytest.approx((1.411, 1.991, 2.606), rel=2e-3)
+    # a single real pole falls much more slowly than the Gaussian target
+    single = figures.shape_ratios(freq, np.abs(1 / (1 + 1j * freq / 250e6)))
+    assert single[0] == pytest.approx(np.sqrt(3), rel=1e-2)
+    assert single[2] > 2 * ratios[2]
