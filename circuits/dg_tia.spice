@@ -10,8 +10,10 @@
 
 * inverters
 * 400 um a side: the gate-drain capacitance sits across RF, so a wider
-* inverter lowers the TIA's own pole. L = 0.18 um keeps the filter cells'
-* trip point, and VT sets the current for a loop gain of 8.4 at typ.
+* inverter lowers the TIA's own pole. VT is regulated so that the output
+* common mode sits on the filter cells' trip point, so the width ratio
+* sets the current (1.7 mA at typ) and the loop gain (8.8 at typ). The
+* replica's slice of this inverter must follow any change of its fingers.
 xmnp outp inp vss vss sg13_lv_nmos w=115u l=0.18u ng=24 ad=19.6p as=19.6p pd=138u ps=138u
 xmpp outp inp vt  vt  sg13_lv_pmos w=285u l=0.18u ng=24 ad=48.5p as=48.5p pd=342u ps=342u
 xmnn outn inn vss vss sg13_lv_nmos w=115u l=0.18u ng=24 ad=19.6p as=19.6p pd=138u ps=138u

@@ -17,3 +17,16 @@ The options were run at fast_cold and slow_hot and are listed below.
 The larger capacitor alone slows the slew from the tail current, and the supply ramp then overshoots VF by 13 % and settles late. The last row was kept. With the later sense network the margin is 61.8 degrees at fast_cold and at least 67.8 degrees elsewhere.
 
 The VT pass device later grew from 240 to 800 um for the 1.3 mA TIA, which adds gate capacitance to the output stage. With the channel's loads in the replica check (37 units and 12 cells on VF, 690 ohm on VT) the margin is 55.9 degrees at fast_cold, 62.2 at typ and 70.3 at slow_cold and slow_hot.
+
+## 3 PMOS output stage
+
+The amplifier that replaced this one for supply rejection keeps the 1.3 pF Miller capacitor with its 1.9 kohm zero resistor and 80 uA in the output stage. Each rail now has its own amplifier. The stab bench breaks each loop at its amplifier output by double injection, with the whole channel as the load, and gives the margins below (worst of codes 0 and 15, which do not reach the rails).
+
+| Corner | VF loop | VT loop |
+|---|---|---|
+| typ | 73.0 deg | 69.6 deg |
+| slow_cold | 79.0 deg | 81.5 deg |
+| slow_hot | 78.4 deg | 75.4 deg |
+| fast_cold | 68.2 deg | 64.6 deg |
+
+At typ the VF loop has a DC gain of 60 dB and crosses unity near 8 MHz, the VT loop 62 dB and 11 MHz.

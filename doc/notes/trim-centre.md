@@ -12,6 +12,6 @@ The fixed capacitance of every filter node (gates of the cells that it drives, t
 
 The unit moved from L = 0.25 um to 0.18 um after the corrected headroom sweep, which lowered every node's gate load by about a quarter. BQ2's damping was pre-distorted by one unit. The TIA was widened to a loop gain of 8. The injector's feed rppd now puts its R C at 1 ns at code 3, where the filter is nominal at typ, so injector and filter scale from the same centre.
 
-## 4 Still open
+## 4 Centre moved to code 7
 
-A centre at code 3 leaves three codes (about 13 %) below it, which the slow corners need. The nodes' fixed capacitance must come down further, or the unit's gm go up, before the corners can close. A real-pole section of 8 units that absorbs the TIA's pole was tried: alone it reached 820 MHz, but its 8 input units loaded BQ1's output, and the channel became slower, so it was not kept.
+Every array's lsb is now 4.33 % of its node's capacitance at code 7 and its fixed part fills the node to 0.697 of that value, with each node's own gates, drains and wiring measured from the section fits (design note on BQ1's target). The injector's feed rppd puts its R C at 1 ns at code 7. The TIA's pole is no longer an error that the trim absorbs, because the real pole is refitted against it. With the first cut's BQ2 still in place the test-mode trim at typ picked code 5, because that BQ2 sat at Q 0.78.
