@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
 
-.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots clean
+.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots layout clean
 
 # -----------------------------------------------------------------------------
 # Main job: the pulse bench at one corner
@@ -29,7 +29,7 @@ check: test signoff
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -56,6 +56,12 @@ plots: deps rtl
 	$(PYTHON) benches/pulse.py --corner typ
 	$(PYTHON) benches/ac.py --corner typ
 	$(PYTHON) doc/plots/make_plots.py
+
+# -----------------------------------------------------------------------------
+# Layout of the closed-loop biquad, written to build/layout
+# -----------------------------------------------------------------------------
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/dg_bq2.py
 
 # -----------------------------------------------------------------------------
 # Set-up

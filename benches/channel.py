@@ -2,6 +2,7 @@
 # channel.py         channel decks, corner context and trim search
 # ============================================================================
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -12,14 +13,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import spice  # noqa: E402
-from measure import figures, target  # noqa: E402
+from measure import biquad, figures, target  # noqa: E402
 from tester import procedure  # noqa: E402
 
 ROOT = spice.ROOT
 
-# Leaf blocks come from signoff's netlist; the levels above are included here
-LEAVES = ["dg_gm", "dg_cm", "dg_capbank", "dg_tia"]
-LEVELS = ["dg_injector", "dg_replica", "dg_bq2", "dg_bq1", "dg_rpole", "dg_channel"]
+# Leaf blocks come from signoff's netlist (dg_bq2 from its extracted layout);
+# the levels above are included here
+LEAVES = ["dg_gm", "dg_cm", "dg_capbank", "dg_tia", "dg_bq2"]
+LEVELS = ["dg_injector", "dg_replica", "dg_bq1", "dg_rpole", "dg_channel"]
 
 # Test mode
 # code at which the filter is nominal at typ, and the injector's R C is 1 ns
@@ -87,6 +89,11 @@ class Context:
             if seed is not None:
                 self.folder = self.folder.parent / f"{corner}_seed{int(seed)}"
             self.cells = spice.circuit(*LEAVES, *LEVELS)
+            # DG_EXTRACTED names a folder of extracted netlists (signoff
+            # extract writes build/extracted) that replace their schematics
+            extracted = os.environ.get("DG_EXTRACTED")
+            if extracted:
+                self.cells = spice.circuit(*LEAVES, *LEVELS, extracted=extracted)
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def corner_params(self):
@@ -308,3 +315,48 @@ def run_static(ctx, deck, name):
     print(f"{name}: operating point by Newton from the transient solution as nodeset")
     deck = deck.replace(".options ", _nodeset(ctx.folder / "opdump.txt") + ".options ", 1)
     return spice.run(deck, ctx.folder, name)
+
+
+# Section targets at code 7, typ: BQ2 and BQ1 from the ideal cascade, the
+# real pole refitted against the TIA's own roll-off
+BQ1_F0_HZ = 389.2e6
+RPOLE_HZ = 390.0e6
+
+SECTIONS = """ac dec 40 1meg 5g
+let tia = v(xdut.tn) - v(xdut.tp)
+let hbq2 = (v(xdut.b2p) - v(xdut.b2n)) / (v(xdut.tn) - v(xdut.tp))
+let hbq1 = (v(xdut.b1p) - v(xdut.b1n)) / (v(xdut.b2p) - v(xdut.b2n))
+let hrp = (v(outp) - v(outn)) / (v(xdut.b1p) - v(xdut.b1n))
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata sections_{code}.txt tia hbq2 hbq1 hrp vdiff"""
+
+
+def section_fits(ctx, code):
+    """Each section's own response inside the channel at one code: the TIA's
+    transimpedance, BQ2's and BQ1's pole pairs, the real pole, and the
+    channel's -3 dB point and shape ratios."""
+    deck = static_deck(ctx, code, SECTIONS.format(code=code), "iin inn inp dc 0 ac 1",
+                       f"sections at code {code}")
+    run_static(ctx, deck, f"sections_{code}")
+    data = figures.read_wrdata(ctx.folder / f"sections_{code}.txt")
+    freq = np.real(data["frequency"])
+    fits = {"tia_ohm": abs(data["tia"][0]),
+            "tia_f3_hz": figures.bandwidth_hz(freq, np.abs(data["tia"]))}
+    for name, key, target_hz in (("bq2", "hbq2", biquad.BQ2_F0_HZ), ("bq1", "hbq1", BQ1_F0_HZ)):
+        scale = biquad.code_fraction(biquad.NOMINAL_CODE) / biquad.code_fraction(code)
+        fits[f"{name}_f0_hz"], fits[f"{name}_q"], fits[f"{name}_gain"] = \
+            biquad.fit_pair(freq, data[key], 2 * target_hz * scale)
+    fits["rpole_hz"], fits["rpole_gain"] = figures.fit_real_pole(freq, data["hrp"], 0.8e9)
+    vdiff = np.abs(data["vdiff"])
+    fits["f3_hz"] = figures.bandwidth_hz(freq, vdiff)
+    fits["ratios"] = figures.shape_ratios(freq, vdiff)
+    fits["rt_db"] = 20 * np.log10(vdiff[0])
+    return fits
+
+
+def corner_scale(fits):
+    """How far the corner moves the filter at one code, from BQ1 and the real
+    pole against their own targets: the common error that the trim removes."""
+    return math.sqrt(fits["bq1_f0_hz"] / BQ1_F0_HZ * fits["rpole_hz"] / RPOLE_HZ)

@@ -19,6 +19,7 @@ from benches import channel, spice  # noqa: E402
 ROOT = spice.ROOT
 
 CROSSING_BENCHES = ("ac", "pulse", "hd3")
+CROSSING_DECKS = ("stab", "startup")
 MISMATCH_SEEDS = range(1, 9)
 MISMATCH_CORNER = "typ"
 
@@ -35,6 +36,11 @@ CROSSING_COLUMNS = [
     ("ac",       "r20",           "f-20/f3",        "{:.3f}"),
     ("pulse",    "shape_err_pct", "shape (%)",      "{:.2f}"),
     ("hd3",      "hd3_dbc",       "HD3 (dBc)",      "{:.1f}"),
+    ("stab",     "tia_pm_deg",    "TIA pm",         "{:.1f}"),
+    ("stab",     "bq1_pm_deg",    "BQ1 pm",         "{:.1f}"),
+    ("stab",     "cm_pm_deg",     "cm pm",          "{:.1f}"),
+    ("stab",     "replica_pm_deg", "rail pm",       "{:.1f}"),
+    ("startup",  "settle_us",     "settle (us)",    "{:.2f}"),
 ]
 MISMATCH_COLUMNS = [
     ("testmode", "code",          "code",           "{:.0f}"),
@@ -60,7 +66,37 @@ def bench(name, corner, code=None, seed=None):
     return spice.values(result.stdout), None
 
 
-def case(corner, benches, seed=None):
+def deck(name, corner):
+    """A plain deck at a crossed corner, written as signoff writes it: the
+    kit's corner libraries first, the supply and temperature again last."""
+    c = {**channel.CORNERS, **channel.CROSSINGS}[corner]
+    folder = ROOT / "build" / "records" / name / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    conditions = f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vddd={c['vdd']}\n"
+    text = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    head, end = body.rsplit("\n.end", 1)
+    header = spice.kit_header(c["process"], c.get("res"), c.get("cap"), c["temp"], c["vdd"])
+    (folder / "run.sp").write_text(f"{title}\n{header}.option seed=1\n{conditions}{head}\n"
+                                   f"{conditions}.end{end}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or spice.FATAL.search(log):
+        return None, f"{name} failed: see {folder / 'run.log'}"
+    figures = spice.values(log)
+    post = ROOT / "benches" / f"{name}_post.py"
+    if post.is_file():
+        result = subprocess.run([sys.executable, str(post)], cwd=ROOT, capture_output=True,
+                                text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+        if result.returncode != 0:
+            return None, f"{name} post failed: {result.stderr.strip()[-160:]}"
+        figures.update(spice.values(result.stdout))
+    return figures, None
+
+
+def case(corner, benches, seed=None, decks=()):
     figures, failures = {}, []
     trim, error = bench("testmode", corner, seed=seed)
     if error:
@@ -70,6 +106,12 @@ def case(corner, benches, seed=None):
         # BQ2 alone is fitted at fixed codes and needs no trim
         code = None if name == "bq2" else int(trim["code"])
         values, error = bench(name, corner, code, seed)
+        if error:
+            failures.append(error)
+        else:
+            figures[name] = values
+    for name in decks:
+        values, error = deck(name, corner)
         if error:
             failures.append(error)
         else:
@@ -120,7 +162,8 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         if args.record == "crossings":
             cases = list(channel.CROSSINGS)
-            futures = {c: pool.submit(case, c, CROSSING_BENCHES) for c in cases}
+            futures = {c: pool.submit(case, c, CROSSING_BENCHES, decks=CROSSING_DECKS)
+                       for c in cases}
         else:
             cases = [f"seed {s}" for s in MISMATCH_SEEDS]
             futures = {f"seed {s}": pool.submit(case, MISMATCH_CORNER, ("ac", "bq2"), s)

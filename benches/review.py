@@ -46,37 +46,15 @@ def charge_and_delay(ctx):
 
 
 def sections(ctx, code):
-    """Each section's own response inside the channel at one code, and the
-    channel's shape ratios."""
-    analysis = """ac dec 40 1meg 5g
-let tia = v(xdut.tn) - v(xdut.tp)
-let hbq2 = (v(xdut.b2p) - v(xdut.b2n)) / (v(xdut.tn) - v(xdut.tp))
-let hbq1 = (v(xdut.b1p) - v(xdut.b1n)) / (v(xdut.b2p) - v(xdut.b2n))
-let hrp = (v(outp) - v(outn)) / (v(xdut.b1p) - v(xdut.b1n))
-let vdiff = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata sections.txt tia hbq2 hbq1 hrp vdiff"""
-    deck = channel.static_deck(ctx, code, analysis, "iin inn inp dc 0 ac 1",
-                               f"sections at code {code}")
-    channel.run_static(ctx, deck, f"sections_{code}")
-    data = figures.read_wrdata(ctx.folder / "sections.txt")
-    freq = np.real(data["frequency"])
-    tia = data["tia"]
-    pole, rt = figures.fit_real_pole(freq, tia, 0.4e9)
-    print(f"code {code:2d}: TIA {20 * np.log10(abs(tia[0])):.2f} dBohm, "
-          f"-3 dB at {figures.bandwidth_hz(freq, np.abs(tia)) / 1e6:.0f} MHz, "
-          f"real-pole fit {pole / 1e6:.0f} MHz")
-    for name, label, f_max in (("hbq2", "BQ2", 1.2e9), ("hbq1", "BQ1", 0.9e9)):
-        f0, q, gain = figures.fit_biquad(freq, data[name], f_max)
-        print(f"code {code:2d}: {label} f0 {f0 / 1e6:6.1f} MHz, Q {q:.3f}, DC gain {gain:.3f}")
-    pole, gain = figures.fit_real_pole(freq, data["hrp"], 0.8e9)
-    print(f"code {code:2d}: RPOLE {pole / 1e6:6.1f} MHz, DC gain {gain:.3f}")
-    vdiff = np.abs(data["vdiff"])
-    ratios = figures.shape_ratios(freq, vdiff)
-    print(f"code {code:2d}: channel {20 * np.log10(vdiff[0]):.2f} dBohm, "
-          f"f3 {figures.bandwidth_hz(freq, vdiff) / 1e6:.1f} MHz, ratios "
-          + " ".join(f"{r:.3f}" for r in ratios) + " (target 1.411 1.991 2.606)")
+    fits = channel.section_fits(ctx, code)
+    print(f"code {code:2d}: TIA {20 * np.log10(fits['tia_ohm']):.2f} dBohm, "
+          f"-3 dB at {fits['tia_f3_hz'] / 1e6:.0f} MHz")
+    for name in ("bq2", "bq1"):
+        print(f"code {code:2d}: {name.upper()} f0 {fits[name + '_f0_hz'] / 1e6:6.1f} MHz, "
+              f"Q {fits[name + '_q']:.3f}, DC gain {fits[name + '_gain']:.3f}")
+    print(f"code {code:2d}: RPOLE {fits['rpole_hz'] / 1e6:6.1f} MHz, DC gain {fits['rpole_gain']:.3f}")
+    print(f"code {code:2d}: channel {fits['rt_db']:.2f} dBohm, f3 {fits['f3_hz'] / 1e6:.1f} MHz, "
+          "ratios " + " ".join(f"{r:.3f}" for r in fits["ratios"]) + " (target 1.411 1.991 2.606)")
 
 
 def hd3_sections(ctx, code=7, drive=150e-6, f0=50e6):

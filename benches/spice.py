@@ -59,9 +59,17 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def circuit(*names):
-    """Include lines for blocks under circuits/, in the order given."""
-    return "".join(f".include {ROOT / 'circuits' / (n + '.spice')}\n" for n in names)
+def circuit(*names, extracted=None):
+    """Include lines for blocks under circuits/, in the order given, or from
+    a folder of extracted netlists where it holds the block. A drawn block's
+    extracted netlist holds its subcircuits, flattened."""
+    lines = []
+    for name in names:
+        path = ROOT / "circuits" / f"{name}.spice"
+        if extracted and (pathlib.Path(extracted) / f"{name}.spice").is_file():
+            path = (pathlib.Path(extracted) / f"{name}.spice").resolve()
+        lines.append(f".include {path}\n")
+    return "".join(lines)
 
 
 def run(deck, folder, name, allow=()):

@@ -27,14 +27,13 @@ xgfb2 fbp fbn v1p v1n vf vss dg_gm
 xgfb3 fbp fbn v1p v1n vf vss dg_gm
 xgfb4 fbp fbn v1p v1n vf vss dg_gm
 
-* damping gd, 7 units self-connected
+* damping gd, 6 units self-connected
 xgd1 v1p v1n v1p v1n vf vss dg_gm
 xgd2 v1p v1n v1p v1n vf vss dg_gm
 xgd3 v1p v1n v1p v1n vf vss dg_gm
 xgd4 v1p v1n v1p v1n vf vss dg_gm
 xgd5 v1p v1n v1p v1n vf vss dg_gm
 xgd6 v1p v1n v1p v1n vf vss dg_gm
-xgd7 v1p v1n v1p v1n vf vss dg_gm
 
 * common mode
 * v1 already has gd's common-mode conductance, so two cells hold it; v2
@@ -50,10 +49,10 @@ xcm2d outp outn vf vss dg_cm
 * each lsb is 4.33 % of its node at code 7, and each fixed part tops the
 * node's own gates, drains and wire up to 0.697 of it, so C1/C2 holds at
 * every code
-xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.68u cf=7.72u
-xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.68u cf=7.72u
-xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.42u cf=2.2u
-xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.42u cf=2.2u
+xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.745u cf=8.76u
+xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.745u cf=8.76u
+xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.567u cf=4.73u
+xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.567u cf=4.73u
 
 * rail decoupling
 xdf1 vf vss cap_cmim w=26u l=26u

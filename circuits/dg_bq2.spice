@@ -1,69 +1,139 @@
 * ============================================================================
 * dg_bq2.spice       closed-loop biquad, pole pair of Q 0.94
 * ============================================================================
-* Nodes v1 (first integrator) and v2 = out (second integrator), each about
-* 296 fF per side at the nominal code, so G = 4 units gives 538 MHz:
-*   C1 dv1/dt = gin vin - gd v1 - (gfi + gfo) v2
-*   C2 dv2/dt = g21 v1
-* The inner loop (v1 -> v2 -> gfi -> v1) is damped by gd and closed again by
-* the outer loop gfo from the output. Signs come from crossed wires: gin and
-* g21 are crossed, the feedback and damping cells are not.
+*   CX dvx/dt = g0 vin - GX vx - g7 v2
+*   C1 dv1/dt = g2 vx  - G1 v1 - g4 v2
+*   C2 dv2/dt = g3 v1
+* The inner loop v1 -> v2 -> g4 has wA = 4 units over sqrt(C1 C2); the outer
+* loop through g7, x and g2 has kb = g2 g7/(GX g4) = 0.37 and lifts the pair
+* to wA sqrt(1 + kb). With sqrt(C1 C2) near 332 fF at code 7 that is
+* 561 MHz, which the cells' excess phase brings down to 538 MHz. g0/g7 =
+* 15/4 and kb set the DC gain to 1. g4 and g7 take their inputs from f4 and
+* f7, which the level above joins to v2.
 
 .subckt dg_bq2 inp inn outp outn f4p f4n f7p f7n c0 c1 c2 c3 vf vss
 
-* input gin, 4 units, crossed
-xgin1 inn inp v1p v1n vf vss dg_gm
-xgin2 inn inp v1p v1n vf vss dg_gm
-xgin3 inn inp v1p v1n vf vss dg_gm
-xgin4 inn inp v1p v1n vf vss dg_gm
+* ----------------------------------------------------------------------------
+* Summing node x
+* ----------------------------------------------------------------------------
+* x is budgeted first: g2's gates (110 fF), the drains of g0 and g7
+* (120 fF) and the route make CX 238 fF. GX of 6.7 mS puts its pole at
+* 4.5 GHz (8.4 f0), and g0 follows from GX for a DC gain of 1. x carries
+* 0.4 of v2.
 
-* integrator g21, 4 units, crossed
-xg21a v1n v1p outp outn vf vss dg_gm
-xg21b v1n v1p outp outn vf vss dg_gm
-xg21c v1n v1p outp outn vf vss dg_gm
-xg21d v1n v1p outp outn vf vss dg_gm
+* input g0, 15 units, crossed
+xg0a  inn inp xp xn vf vss dg_gm
+xg0b  inn inp xp xn vf vss dg_gm
+xg0c  inn inp xp xn vf vss dg_gm
+xg0d  inn inp xp xn vf vss dg_gm
+xg0e  inn inp xp xn vf vss dg_gm
+xg0f  inn inp xp xn vf vss dg_gm
+xg0g  inn inp xp xn vf vss dg_gm
+xg0h  inn inp xp xn vf vss dg_gm
+xg0i  inn inp xp xn vf vss dg_gm
+xg0j  inn inp xp xn vf vss dg_gm
+xg0k  inn inp xp xn vf vss dg_gm
+xg0l  inn inp xp xn vf vss dg_gm
+xg0m  inn inp xp xn vf vss dg_gm
+xg0n  inn inp xp xn vf vss dg_gm
+xg0o  inn inp xp xn vf vss dg_gm
 
-* inner feedback gfi, 2 units
-xgfi1 f4p f4n v1p v1n vf vss dg_gm
-xgfi2 f4p f4n v1p v1n vf vss dg_gm
+* outer feedback g7, 4 units
+xg7a  f7p f7n xp xn vf vss dg_gm
+xg7b  f7p f7n xp xn vf vss dg_gm
+xg7c  f7p f7n xp xn vf vss dg_gm
+xg7d  f7p f7n xp xn vf vss dg_gm
 
-* outer feedback gfo, 2 units
-xgfo1 f7p f7n v1p v1n vf vss dg_gm
-xgfo2 f7p f7n v1p v1n vf vss dg_gm
+* load GX, 154 ohm a side to the reference
+* 6.5 mS, with the cells' output conductance 6.7 mS (27 units), so g7/GX
+* is 0.15. Its contacts are 11 % of it and do not track rppd's sheet.
+xrxp  xp ref vss rppd w=4u l=2.1u
+xrxn  xn ref vss rppd w=4u l=2.1u
 
-* damping gd, 5 units self-connected
-* G/gd = 0.80 ideal: with four units at L = 0.25 um excess phase lifted Q
-* from 1.00 to 1.13, so the damping was pre-distorted by one unit. With
-* the unit at L = 0.18 um the pair now fits to Q 0.80, which stays open.
-xgd1 v1p v1n v1p v1n vf vss dg_gm
-xgd2 v1p v1n v1p v1n vf vss dg_gm
-xgd3 v1p v1n v1p v1n vf vss dg_gm
-xgd4 v1p v1n v1p v1n vf vss dg_gm
-xgd5 v1p v1n v1p v1n vf vss dg_gm
+* ----------------------------------------------------------------------------
+* First integrator v1
+* ----------------------------------------------------------------------------
 
-* common mode
-* v1 already has gd's common-mode conductance, so two cells hold it
+* g2, 10 units, crossed
+xg2a  xn xp v1p v1n vf vss dg_gm
+xg2b  xn xp v1p v1n vf vss dg_gm
+xg2c  xn xp v1p v1n vf vss dg_gm
+xg2d  xn xp v1p v1n vf vss dg_gm
+xg2e  xn xp v1p v1n vf vss dg_gm
+xg2f  xn xp v1p v1n vf vss dg_gm
+xg2g  xn xp v1p v1n vf vss dg_gm
+xg2h  xn xp v1p v1n vf vss dg_gm
+xg2i  xn xp v1p v1n vf vss dg_gm
+xg2j  xn xp v1p v1n vf vss dg_gm
+
+* inner feedback g4, 4 units
+xg4a  f4p f4n v1p v1n vf vss dg_gm
+xg4b  f4p f4n v1p v1n vf vss dg_gm
+xg4c  f4p f4n v1p v1n vf vss dg_gm
+xg4d  f4p f4n v1p v1n vf vss dg_gm
+
+* damping G1, 1.05 kohm a side to the reference
+* With the cells' output conductance G1 is 1.12 mS, 9 % over the 1.02 mS
+* that QA = 0.80 needs, which takes back the Q that the cells' excess phase
+* adds. The centre tap gives v1 common-mode conductance without gate load.
+xr1p  v1p ref vss rppd w=2u l=7.82u
+xr1n  v1n ref vss rppd w=2u l=7.82u
+
+* ----------------------------------------------------------------------------
+* Second integrator v2
+* ----------------------------------------------------------------------------
+
+* g3, 4 units, crossed
+xg3a  v1n v1p outp outn vf vss dg_gm
+xg3b  v1n v1p outp outn vf vss dg_gm
+xg3c  v1n v1p outp outn vf vss dg_gm
+xg3d  v1n v1p outp outn vf vss dg_gm
+
+* ----------------------------------------------------------------------------
+* Common mode
+* ----------------------------------------------------------------------------
+
+* trip-point reference of x and v1
+* Eight self-connected units hold it at the cells' trip point and keep
+* g7's common-mode gain into x at 0.43.
+xrf1  ref ref ref ref vf vss dg_gm
+xrf2  ref ref ref ref vf vss dg_gm
+xrf3  ref ref ref ref vf vss dg_gm
+xrf4  ref ref ref ref vf vss dg_gm
+xrf5  ref ref ref ref vf vss dg_gm
+xrf6  ref ref ref ref vf vss dg_gm
+xrf7  ref ref ref ref vf vss dg_gm
+xrf8  ref ref ref ref vf vss dg_gm
+xdr   ref vss cap_cmim w=26u l=26u
+
+* cells
+* One cell more at either node would leave no room in the array's fixed
+* part, so g4's common-mode gain is 0.72 and g3's 0.66.
 xcm1a v1p v1n vf vss dg_cm
-xcm1b v1p v1n vf vss dg_cm
 xcm2a outp outn vf vss dg_cm
 xcm2b outp outn vf vss dg_cm
 xcm2c outp outn vf vss dg_cm
 xcm2d outp outn vf vss dg_cm
 
-* trim arrays
-* lsb 12.8 fF (4.33 % of 296 fF); fixed part makes 0.70 of nominal at code 0
-xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.2u
-xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.2u
-xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.2u
-xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.2u
+* ----------------------------------------------------------------------------
+* Trim arrays
+* ----------------------------------------------------------------------------
+* At code 7 v1 carries 272 fF and v2 405 fF. The lsb is 5.25 % of v1 and
+* 4.26 % of v2, so C1/C2 falls toward code 0 and the ideal Q with it, where
+* the fixed cell poles lift Q most. sqrt(C1 C2) goes from 0.667 to 1.38 of
+* its code-7 value, a little wider than the other sections, because the
+* same excess phase pulls f0 down most at code 0.
+xa1p  v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.12u cf=1.93u
+xa1n  v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.12u cf=1.93u
+xa2p  outp vss c0 c1 c2 c3 vss dg_capbank cu=3.405u cf=3.7u
+xa2n  outn vss c0 c1 c2 c3 vss dg_capbank cu=3.405u cf=3.7u
 
-* rail decoupling
-xdf1 vf vss cap_cmim w=26u l=26u
-xdf2 vf vss cap_cmim w=26u l=26u
+* ----------------------------------------------------------------------------
+* Rail decoupling
+* ----------------------------------------------------------------------------
+xdf1  vf vss cap_cmim w=26u l=26u
+xdf2  vf vss cap_cmim w=26u l=26u
 
-* wire loads
-cwv1p v1p  vss 5f
-cwv1n v1n  vss 5f
-cwv2p outp vss 5f
-cwv2n outn vss 5f
+* The block is drawn, so its wiring comes from the extracted layout and the
+* schematic carries no wire loads.
 .ends dg_bq2

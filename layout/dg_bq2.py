@@ -1,0 +1,819 @@
+# =============================================================================
+# dg_bq2.py          closed-loop biquad drawn with its trim arrays
+# =============================================================================
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -n sg13g2 -r layout/dg_bq2.py
+
+import math
+import os
+
+import klayout.db as db
+
+# -----------------------------------------------------------------------------
+# Schematic values (circuits/dg_bq2.spice and the cells below it)
+# -----------------------------------------------------------------------------
+GM_L        = 0.18      # unit transconductor, dg_gm
+GM_WN       = 2.0
+GM_WP       = 5.0
+GM_RS_W     = 0.5
+GM_RS_L     = 2.0
+CM_L        = 0.18      # common-mode cell, dg_cm
+CM_WN       = 1.0
+CM_WP       = 2.5
+CM_WX       = 1.12
+SWITCH_W    = 1.0       # array switch, one finger per unit capacitor
+SWITCH_L    = 0.13
+BITS        = 4
+
+# Transistor rows, left to right, the cells of one group side by side:
+# kind, name, cells, then the nets of a unit transconductor (input p and n,
+# output p and n), of a unit whose outputs are tied to its inputs (p, n),
+# of a common-mode cell (node a and b), or of an rppd pair (width, length,
+# node p and n, far end). A crossed group takes its n net on its p input.
+# The lower row is drawn upside down, so both rows face the channel.
+LOWER_ROW = [
+    ("gm",   "g2",  10, "xn",   "xp",   "v1p",  "v1n"),
+    ("res",  "rx",   1, 4.0,    2.1,    "xp",   "xn",  "ref"),
+    ("gm",   "g0",  15, "inn",  "inp",  "xp",   "xn"),
+    ("gm",   "g7",   4, "f7p",  "f7n",  "xp",   "xn"),
+]
+UPPER_ROW = [
+    ("res",  "r1",   1, 2.0,    7.82,   "v1p",  "v1n", "ref"),
+    ("gm",   "g4",   4, "f4p",  "f4n",  "v1p",  "v1n"),
+    ("cm",   "cm1",  1, "v1p",  "v1n"),
+    ("gm",   "g3",   4, "v1n",  "v1p",  "outp", "outn"),
+    ("cm",   "cm2",  4, "outp", "outn"),
+    ("tied", "rf",   8, "ref",  "ref"),
+]
+
+# Trim arrays above the upper row: node p and n, unit and fixed part
+ARRAYS = [
+    ("v1p",  "v1n",  3.12,  1.93),
+    ("outp", "outn", 3.405, 3.7),
+]
+
+# Units of one array pair, bottom row first: bit and side of each unit, d
+# for a dummy shorted to its column. Every column holds one side, so that
+# its top plates join in one stripe, and each bit of each side has its
+# centroid at the centre. The sides meet at two column edges only, and bit
+# 3 fills the outer rows, so that its bottom plate track runs alone.
+ARRAY_PATTERN = [
+    "3p 3p 3n 3n 3n 3n 3p 3p",
+    "2p 0p 2n 0n 1n 2n 1p 2p",
+    "2p 1p 2n 1n dn 2n dp 2p",
+    "3p 3p 3n 3n 3n 3n 3p 3p",
+]
+
+# Decoupling column at the right, bottom first: top plate net and size
+DECAPS = [
+    ("vf",  26.0),
+    ("ref", 26.0),
+    ("vf",  26.0),
+]
+
+# Channel between the rows, bottom track first. Nets on one track must not
+# overlap along it. The lower row's nets come first and the upper row's
+# last, and a vss track separates the sides of each node.
+CHANNEL = [
+    ("inp",  "f7p"),
+    ("inn",  "f7n"),
+    ("vss",),
+    ("xp",),
+    ("vss",),
+    ("xn",),
+    ("vss",),
+    ("v1p",),
+    ("vss",),
+    ("v1n",),
+    ("ref",),
+    ("outp",),
+    ("vss",),
+    ("outn",),
+    ("vss",),
+    ("f4p",),
+    ("f4n",),
+]
+
+# Channel between the upper row and the arrays
+ARRAY_CHANNEL = [
+    ("c0",),
+    ("c1",),
+    ("c2",),
+    ("c3",),
+    ("vss",),
+]
+
+OUTPUT = "build/layout/dg_bq2.gds"
+TOP    = "dg_bq2"
+PORTS  = ["inp", "inn", "outp", "outn", "f4p", "f4n", "f7p", "f7n", "c0", "c1", "c2", "c3"]
+
+# -----------------------------------------------------------------------------
+# Layers and primitives
+# -----------------------------------------------------------------------------
+LAYERS = {
+    "Activ":  (1, 0),   "GatPoly": (5, 0),   "Cont":   (6, 0),
+    "pSD":    (14, 0),  "NWell":   (31, 0),  "Metal1": (8, 0),
+    "Via1":   (19, 0),  "Metal2":  (10, 0),  "Via2":   (29, 0),
+    "Metal3": (30, 0),  "Via3":    (49, 0),  "Metal4": (50, 0),
+    "Via4":   (66, 0),  "Metal5":  (67, 0),  "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+LABEL_PURPOSE = 25
+PAD    = 0.19           # half of a landing pad; 0.38 square meets Mn.d
+GRID   = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+variants = {}
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layer(name)).insert(box)
+
+
+def cut(cell, name, x, y, half):
+    """A square via cut, centred on the grid so that its size is exact."""
+    x, y = snap(x), snap(y)
+    rect(cell, name, x - half, y - half, x + half, y + half)
+
+
+def device(name, **params):
+    """One PCell variant of the kit, made once."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        values = {k: (f"{v:g}u" if isinstance(v, float) else v) for k, v in params.items()}
+        variants[key] = layout.create_cell(name, "SG13_dev", values)
+    return variants[key]
+
+
+def extent(cell, name):
+    """Bounding box of one layer of a cell, in um."""
+    return db.Region(cell.begin_shapes_rec(layer(name))).bbox().to_dtype(layout.dbu)
+
+
+def place(parent, child, x, y, mirror=False, flip=False):
+    """An instance at (x, y), mirrored left to right or flipped upside down."""
+    x, y = snap(x), snap(y)
+    if mirror:
+        trans = db.DCplxTrans(1, 180, True, x, y)
+    else:
+        trans = db.DCplxTrans(1, 0, flip, x, y)
+    parent.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1, pads=True):
+    """A via stack from the kit. Its own landings are too small for the area
+    rule where no wire continues, so pads are added from Metal2 up."""
+    stack = device("via_stack", b_layer=bottom, t_layer=top,
+                   vn_columns=columns, vn_rows=rows)
+    x, y = snap(x), snap(y)
+    place(cell, stack, x, y)
+    if pads:
+        low, high = METALS.index(bottom), METALS.index(top)
+        for name in METALS[max(low, 1):min(high, 4) + 1]:
+            rect(cell, name, x - PAD, y - PAD, x + PAD, y + PAD)
+
+
+def top_via(cell, x, y):
+    """TopVia1 with its Metal5 and TopMetal1 landing."""
+    x, y = snap(x), snap(y)
+    cut(cell, "TopVia1", x, y, 0.21)
+    rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    rect(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+def label(cell, name, text, x, y):
+    number, _ = LAYERS[name]
+    cell.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.DText(text, x, y))
+
+# -----------------------------------------------------------------------------
+# Row cells: inverter columns in mirrored pairs, rppd pairs
+# -----------------------------------------------------------------------------
+# Heights are shared by every cell in a row, so the rails, wells and taps
+# abut. Each column has its source on the outer side and its drain toward
+# the pair's centre, where the well tie sits. Pins are near the vss rail,
+# which faces the channel.
+PAIR_PITCH  = 4.6
+PAIR_CENTRE = 2.3
+COLUMN_X    = 0.64      # active edge of the left column
+VSS_RAIL    = (0.0, 1.0)
+PTAP_Y      = 0.3
+RN_Y        = 1.7       # lower degeneration resistor body
+NMOS_Y      = 4.65
+DRAIN_Y     = 6.0
+GATE_Y      = 7.0
+PMOS_Y      = 7.35
+RP_Y        = 13.6      # upper resistor clears the pMOS's pSD by 0.31 (EXTB.c)
+VF_RAIL     = (16.5, 17.5)
+NTAP_Y      = (8.5, 11.5)
+CM_JOIN_Y   = (9.4, 10.6)   # common-mode cell's joins of a and b
+GATE_LINE   = -0.09     # Metal3 lines leave a column here, spread evenly
+DRAIN_LINE  = 1.06      # over the pair so that they couple little
+RES_Y       = 2.5       # rppd body of a resistor pair
+RES_GAP     = 1.2       # between the pair's EXTBlocks, for the far end line
+ROW_HEIGHT  = VF_RAIL[1]
+
+
+def column(cell, x, mirror, wn, wp, length, resistor, tied=False):
+    """One inverter, optionally degenerated at both sources. Returns its gate
+    and drain pin, or the gate pin alone where the drain is tied to it."""
+    def at(u):
+        return x - u if mirror else x + u
+
+    def box(name, u1, y1, u2, y2):
+        rect(cell, name, at(u1), y1, at(u2), y2)
+
+    place(cell, device("nmos", w=wn, l=length, ng="1"), x, NMOS_Y, mirror)
+    place(cell, device("pmos", w=wp, l=length, ng="1"), x, PMOS_Y, mirror)
+    nmos_top, pmos_top = NMOS_Y + wn, PMOS_Y + wp
+
+    # gate
+    box("GatPoly", 0.34, nmos_top, 0.52, PMOS_Y)
+    box("GatPoly", 0.03, GATE_Y - 0.15, 0.52, GATE_Y + 0.15)
+    box("Cont", 0.11, GATE_Y - 0.08, 0.27, GATE_Y + 0.08)
+    box("Metal1", 0.04, GATE_Y - 0.16, 0.34, GATE_Y + 0.16)
+    via(cell, at(0.19), GATE_Y, "Metal1", "Metal2")
+    box("Metal2", GATE_LINE - PAD, GATE_Y - PAD, 0.38, GATE_Y + PAD)
+    via(cell, at(GATE_LINE), GATE_Y, "Metal2", "Metal3")
+
+    # drain
+    box("Metal1", 0.63, nmos_top, 0.79, PMOS_Y)
+    via(cell, at(0.71), DRAIN_Y, "Metal1", "Metal2")
+    if tied:
+        box("Metal2", 0.2, DRAIN_Y - PAD, 0.9, GATE_Y + PAD)
+    else:
+        box("Metal2", 0.52, DRAIN_Y - PAD, DRAIN_LINE + PAD, DRAIN_Y + PAD)
+        via(cell, at(DRAIN_LINE), DRAIN_Y, "Metal2", "Metal3")
+
+    # sources
+    if resistor:
+        body = device("rppd", w=GM_RS_W, l=resistor)
+        place(cell, body, at(-0.1), RN_Y, mirror)
+        place(cell, body, at(-0.1), RP_Y, mirror)
+        box("Metal1", 0.07, RN_Y + resistor + 0.13, 0.23, NMOS_Y)
+        box("Metal1", 0.07, VSS_RAIL[1], 0.23, RN_Y - 0.13)
+        box("Metal1", 0.07, pmos_top, 0.23, RP_Y - 0.13)
+        box("Metal1", 0.07, RP_Y + resistor + 0.13, 0.23, VF_RAIL[0])
+    else:
+        box("Metal1", 0.07, VSS_RAIL[1], 0.23, NMOS_Y)
+        box("Metal1", 0.07, pmos_top, 0.23, VF_RAIL[0])
+    if tied:
+        return [(at(GATE_LINE), GATE_Y)]
+    return [(at(GATE_LINE), GATE_Y), (at(DRAIN_LINE), DRAIN_Y)]
+
+
+def rails(cell, x0, width, well):
+    """Row rails, substrate tap and, for transistor cells, the well."""
+    for y1, y2 in (VSS_RAIL, VF_RAIL):
+        rect(cell, "Metal1", x0, y1, x0 + width, y2)
+        rect(cell, "Metal2", x0, y1, x0 + width, y2)
+        for k in range(round(width / PAIR_PITCH)):
+            via(cell, x0 + (k + 0.5) * PAIR_PITCH, (y1 + y2) / 2, "Metal1", "Metal2",
+                columns=8, rows=2, pads=False)
+    place(cell, device("ptap1", w=width, l=0.4), x0, PTAP_Y)
+    if well:
+        rect(cell, "NWell", x0, PMOS_Y - 0.31, x0 + width, PMOS_Y + GM_WP + 0.31)
+        place(cell, device("ntap1", w=1.0, l=NTAP_Y[1] - NTAP_Y[0]), x0 + PAIR_CENTRE - 0.5, NTAP_Y[0])
+        rect(cell, "Metal1", x0 + PAIR_CENTRE - 0.2, NTAP_Y[1] - 0.5, x0 + PAIR_CENTRE + 0.2, VF_RAIL[0])
+
+
+def pair(cell, x0, left, right):
+    """Two mirrored columns with the well tie between them, rails included."""
+    pins = []
+    pins += column(cell, x0 + COLUMN_X, False, *left)
+    pins += column(cell, x0 + 2 * PAIR_CENTRE - COLUMN_X, True, *right)
+    rails(cell, x0, PAIR_PITCH, True)
+    return pins
+
+
+def gm_cell():
+    """dg_gm: two degenerated inverters. Pins: inp, outp, inn, outn."""
+    cell = layout.create_cell("dg_gm")
+    half = (GM_WN, GM_WP, GM_L, GM_RS_L)
+    return cell, pair(cell, 0.0, half, half), 1
+
+
+def tied_cell():
+    """dg_gm with each output on its own input. Pins: p, n."""
+    cell = layout.create_cell("dg_gm_tied")
+    half = (GM_WN, GM_WP, GM_L, GM_RS_L, True)
+    return cell, pair(cell, 0.0, half, half), 1
+
+
+def cm_cell():
+    """dg_cm: self-connected and cross-coupled inverters on nodes a and b.
+    The pins of each node join on Metal4 inside the cell. Pins: a, b."""
+    cell = layout.create_cell("dg_cm")
+    plain = (CM_WN, CM_WP, CM_L, None, True)
+    cross = (CM_WX * CM_WN, CM_WX * CM_WP, CM_L, None)
+    a1, b1, a2 = pair(cell, 0.0, plain, cross)
+    a3, b2, b3 = pair(cell, PAIR_PITCH, cross, plain)
+    for pins, y in (((a1, a2, a3), CM_JOIN_Y[0]), ((b1, b2, b3), CM_JOIN_Y[1])):
+        for px, py in pins:
+            rect(cell, "Metal3", px - 0.1, py, px + 0.1, y + 0.15)
+            via(cell, px, y, "Metal3", "Metal4", pads=False)
+        rect(cell, "Metal4", pins[0][0] - 0.15, y - 0.15, pins[-1][0] + 0.15, y + 0.15)
+    return cell, [a1, b3], 2
+
+
+def res_cell(width, length):
+    """A mirrored pair of rppd with their far ends joined. Pins: node p, far
+    end, node n."""
+    cell = layout.create_cell(f"dg_rppd_{width:g}x{length:g}".replace(".", "p"))
+    pairs = math.ceil((2 * width + 0.4 + RES_GAP + 1.0) / PAIR_PITCH)
+    centre = pairs * PAIR_PITCH / 2
+    body = device("rppd", w=width, l=length)
+    near, far = RES_Y - 0.28, RES_Y + length + 0.28
+    left = centre - RES_GAP / 2 - 0.2 - width
+    place(cell, body, left, RES_Y)
+    place(cell, body, 2 * centre - left, RES_Y, mirror=True)
+
+    # far ends
+    heads = (left + width / 2, 2 * centre - left - width / 2)
+    for x in heads:
+        via(cell, x, far, "Metal1", "Metal2", columns=2, pads=False)
+    rect(cell, "Metal2", heads[0] - 0.3, far - 0.2, heads[1] + 0.3, far + 0.2)
+    via(cell, line_place(centre), far, "Metal2", "Metal3", pads=False)
+
+    # near ends
+    pins = []
+    for x in heads:
+        x = line_place(x)
+        via(cell, x, near, "Metal1", "Metal3")
+        pins.append((x, near))
+    rails(cell, 0.0, pairs * PAIR_PITCH, False)
+    return cell, [pins[0], (line_place(centre), far), pins[1]], pairs
+
+
+def line_place(x):
+    """The nearest of the places where a pair's lines leave, so that a
+    resistor's lines fall in step with the transistors' between the rows."""
+    places = [k * PAIR_PITCH + COLUMN_X + u for k in range(-1, 20) for u in (GATE_LINE, DRAIN_LINE)]
+    places += [k * PAIR_PITCH + PAIR_CENTRE * 2 - COLUMN_X - u for k in range(-1, 20) for u in (GATE_LINE, DRAIN_LINE)]
+    return min(places, key=lambda p: abs(p - x))
+
+# -----------------------------------------------------------------------------
+# Trim array: both sides of one node
+# -----------------------------------------------------------------------------
+# The p side's switches sit on the left and the n side's on the right, in
+# mirror image, and the fixed parts below them. A ring of dummy units
+# surrounds the array. The dummies above and below it are shorted to their
+# column's node, because that column's top plate stripe runs over them;
+# those at the sides are tied to vss.
+PLATE       = 0.6       # Metal5 beyond MIM
+PLATE_GAP   = 0.7       # between plates, which keeps the floating bottom
+                        # plates' coupling low
+EXTENSION   = 1.0       # dummy plate beyond PLATE, for its TopVia1
+INNER_TIE   = 0.45      # inner dummy's plate extension, for its TopVia1
+TM1_SPACE   = 1.7
+BUS_HEIGHT  = 2.0
+TRACK_ORDER = ["3", "2", "1", "0"]
+TRACKS      = 6
+TRACK_Y     = -0.4
+TRACK_W     = 0.26
+EXIT_X      = -0.95     # n tracks change layer here
+COLLECTOR_X = -1.7      # first bit collector, then one every COLLECTOR_STEP
+COLLECTOR_STEP = 1.0
+LINE_STEP   = 0.6
+LINE_W      = 0.26
+SWITCH_X    = -6.0      # right edge of the switches
+SWITCH_Y    = 5.0
+SWITCH_STEP = 2.8
+GATE_X      = -11.0     # first code line
+NODE_X      = -2.25     # node stacks, clear of the dummy columns
+P_BUS_GAP   = 0.8
+P_BUS_HEIGHT = 0.8
+
+
+def switch(cell, at, y, fingers, collector, gate, vss):
+    """One NMOS switch, right-aligned at SWITCH_X; drain to its collector line."""
+    width = 0.3 + 0.51 * fingers
+    x0 = SWITCH_X - width
+    mirrored = at(1) < at(0)
+    place(cell, device("nmos", w=fingers * SWITCH_W, l=SWITCH_L, ng=str(fingers)), at(x0), y, mirrored)
+
+    def box(name, u1, y1, u2, y2):
+        rect(cell, name, at(u1), y1, at(u2), y2)
+
+    # gate bar
+    last = x0 + 0.47 + 0.51 * (fingers - 1)
+    box("GatPoly", x0 + 0.2, y + 1.18, max(last, x0 + 0.6), y + 1.48)
+    box("Cont", x0 + 0.32, y + 1.25, x0 + 0.48, y + 1.41)
+    box("Metal1", x0 + 0.25, y + 1.18, x0 + 0.65, y + 1.48)
+    via(cell, at(x0 + 0.4), y + 1.33, "Metal1", "Metal2")
+    box("Metal2", gate, y + 1.14, x0 + 0.4, y + 1.52)
+    via(cell, at(gate), y + 1.33, "Metal2", "Metal3", pads=False)
+
+    # sources to the tap below, then to vss
+    place(cell, device("ptap1", w=width, l=0.4), at(SWITCH_X) if mirrored else at(x0), y - 1.0)
+    for k in range(0, fingers + 1, 2):
+        box("Metal1", x0 + 0.07 + 0.51 * k, y - 0.8, x0 + 0.23 + 0.51 * k, y)
+    box("Metal1", x0, y - 0.93, vss + 0.19, y - 0.67)
+    via(cell, at(vss), y - 0.8, "Metal1", "Metal3")
+
+    # drains
+    for k in range(1, fingers + 1, 2):
+        via(cell, at(x0 + 0.15 + 0.51 * k), y + 0.5, "Metal1", "Metal2", pads=False)
+    box("Metal2", x0 + 0.15 + 0.51, y + 0.3, collector, y + 0.7)
+    via(cell, at(collector), y + 0.5, "Metal2", "Metal3", pads=False)
+    return y + 0.5
+
+
+def array_pair(unit, fixed):
+    """Both sides of one node's array. Returns the cell and its terminals,
+    (name, x, y) where a Metal3 line leaves downward."""
+    cell = layout.create_cell(f"dg_capbank_{unit:g}".replace(".", "p"))
+    grid = [row.split() for row in ARRAY_PATTERN]
+    rows, columns = len(grid), len(grid[0])
+    sides = []
+    for c in range(columns):
+        found = {grid[r][c][-1] for r in range(rows)}
+        assert len(found) == 1, f"array column {c} holds both sides"
+        sides.append(found.pop())
+    slot = unit + 2 * PLATE + PLATE_GAP
+    last_row, last_column = rows + 1, columns + 1
+    width = last_column * slot + unit
+    centre = width / 2
+    unit_cell = device("cmim", w=unit, l=unit)
+    stripe = extent(unit_cell, "TopMetal1")
+
+    # units and dummies
+    for i in range(last_row + 1):
+        for j in range(last_column + 1):
+            place(cell, unit_cell, j * slot, i * slot)
+
+    # dummy plates and their ties
+    low = -PLATE - EXTENSION
+    high = last_row * slot + unit + PLATE + EXTENSION
+    tie_low, tie_high = low + 0.49, high - 0.49
+    for j in range(last_column + 1):
+        x = j * slot
+        rect(cell, "Metal5", x - PLATE, low, x + unit + PLATE, -PLATE)
+        rect(cell, "Metal5", x - PLATE, high - EXTENSION, x + unit + PLATE, high)
+        for y in (tie_low, tie_high):
+            cut(cell, "TopVia1", x + unit / 2, y, 0.21)
+    for j in (0, last_column):
+        x = j * slot
+        rect(cell, "Metal5", x - PLATE, low, x + unit + PLATE, high)
+    for r in range(rows):
+        for c in range(columns):
+            if grid[r][c][0] == "d":
+                x, y = (c + 1) * slot, (r + 1) * slot
+                rect(cell, "Metal5", x - PLATE, y - PLATE - INNER_TIE, x + unit + PLATE, y)
+                cut(cell, "TopVia1", x + unit / 2, y - PLATE - INNER_TIE + 0.31, 0.21)
+
+    # top plates: p columns join on a Metal5 bus through their lower dummies,
+    # n columns on a TopMetal1 bus below it
+    stripe_low, stripe_high = tie_low - 0.63, tie_high + 0.63
+    n_bus = stripe_low - TM1_SPACE
+    p_bus = (low - P_BUS_GAP - P_BUS_HEIGHT, low - P_BUS_GAP)
+    p_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "p"]
+    n_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "n"]
+    for j in range(last_column + 1):
+        x = j * slot
+        y1 = n_bus if j in n_columns else stripe_low
+        rect(cell, "TopMetal1", x + stripe.left, y1, x + stripe.right, stripe_high)
+    for j in p_columns:
+        x = j * slot + unit / 2
+        rect(cell, "Metal5", x - 0.5, p_bus[0], x + 0.5, low)
+    p_y = sum(p_bus) / 2
+    p_stack = (NODE_X, p_y)
+    n_stack = (width - NODE_X, n_bus - BUS_HEIGHT / 2)
+    rect(cell, "Metal5", NODE_X - 0.85, p_bus[0], p_columns[-1] * slot + unit / 2 + 0.5, p_bus[1])
+    top_via(cell, *n_stack)
+    via(cell, *n_stack, "Metal3", "Metal5")
+    via(cell, *p_stack, "Metal3", "Metal5")
+    stack_y = n_stack[1]
+    terminals = [("p", *p_stack), ("n", *n_stack)]
+
+    # fixed parts beside the node stacks, bottom plates on the vss lines
+    fixed_cell = device("cmim", w=fixed, l=fixed)
+    fixed_top = extent(fixed_cell, "TopMetal1")
+    fixed_right = NODE_X - 0.85 - 0.21 - PLATE
+    vss_x = COLLECTOR_X - 4 * COLLECTOR_STEP
+    assert fixed_right - fixed - PLATE + 0.2 < vss_x < fixed_right + PLATE - 0.2, "vss line misses the fixed part"
+    fixed_y = p_y - fixed / 2
+    place(cell, fixed_cell, fixed_right - fixed, fixed_y)
+    place(cell, fixed_cell, width - fixed_right, fixed_y)
+    top_via(cell, NODE_X - 0.5, p_y)
+    rect(cell, "TopMetal1", fixed_right - fixed + fixed_top.left, p_y - 0.82, NODE_X + 0.32, p_y + 0.82)
+    rect(cell, "TopMetal1", n_columns[0] * slot + stripe.left, n_bus - BUS_HEIGHT,
+         width - fixed_right + fixed_top.right, n_bus)
+    middle = width - fixed_right + fixed / 2
+    rect(cell, "TopMetal1", middle - 0.82, n_bus - BUS_HEIGHT, middle + 0.82, p_y + 0.82)
+    for x in (vss_x, width - vss_x):
+        via(cell, x, p_y, "Metal3", "Metal5")
+
+    # bottom plate tracks of each row: p on Metal4 from below, n on Metal3
+    # from above, interleaved so that tracks of one layer are two steps apart
+    step = min(0.8, (unit + 2 * PLATE + 2 * TRACK_Y) / (TRACKS - 1))
+    tracks = []
+    for r in range(rows):
+        p_keys = [key + "p" for key in TRACK_ORDER if key + "p" in grid[r]]
+        n_keys = [key + "n" for key in TRACK_ORDER if key + "n" in grid[r]]
+        slots = list(range(0, 2 * len(p_keys), 2)) + list(range(TRACKS - 1, TRACKS - 1 - 2 * len(n_keys), -2))
+        assert 2 * max(len(p_keys), len(n_keys)) <= TRACKS, f"array row {r} needs too many tracks"
+        tracks.append({key: (r + 1) * slot + TRACK_Y + k * step for key, k in zip(p_keys + n_keys, slots)})
+
+    # tracks, switches and lines of each side
+    for side in ("p", "n"):
+        def at(u, side=side):
+            return u if side == "p" else 2 * centre - u
+
+        collectors = {bit: COLLECTOR_X - k * COLLECTOR_STEP for k, bit in enumerate("3210")}
+        spans = {}
+
+        for r in range(rows):
+            for key in TRACK_ORDER:
+                if key + side not in tracks[r]:
+                    continue
+                y = tracks[r][key + side]
+                slots = [(c + 1) * slot + unit / 2 for c in range(columns) if grid[r][c] == key + side]
+                far = max(slots) if side == "p" else min(slots)
+                end = at(collectors[key])
+
+                # n tracks come up to Metal4 outside the array, clear of
+                # the collectors that they pass
+                start = far if side == "p" else at(EXIT_X)
+                rect(cell, "Metal4", min(end, start) - 0.15, y - TRACK_W / 2, max(end, start) + 0.15, y + TRACK_W / 2)
+                if side == "n":
+                    rect(cell, "Metal3", min(start, far) - 0.15, y - TRACK_W / 2, max(start, far) + 0.15, y + TRACK_W / 2)
+                    via(cell, start, y, "Metal3", "Metal4", pads=False)
+                for x in slots:
+                    if side == "p":
+                        cut(cell, "Via4", x, y, 0.095)
+                    else:
+                        via(cell, x, y, "Metal3", "Metal5")
+                via(cell, end, y, "Metal3", "Metal4", pads=False)
+                spans.setdefault(key, []).append(y)
+
+        # side dummies to vss
+        tie = slot / 2 - 0.2
+        dummy_x = at(unit / 2)
+        cut(cell, "Via4", dummy_x, tie, 0.095)
+        rect(cell, "Metal4", min(dummy_x, at(vss_x)) - 0.15, tie - 0.15, max(dummy_x, at(vss_x)) + 0.15, tie + 0.15)
+        via(cell, at(vss_x), tie, "Metal3", "Metal4", pads=False)
+        rect(cell, "Metal3", at(vss_x) - LINE_W / 2, stack_y - 0.15, at(vss_x) + LINE_W / 2, tie + 0.15)
+
+        # switches
+        for bit in range(BITS):
+            y = SWITCH_Y + bit * SWITCH_STEP
+            gate = GATE_X - bit * LINE_STEP
+            drain_y = switch(cell, at, y, 2 ** bit, collectors[str(bit)], gate, vss_x)
+            spans[str(bit)].append(drain_y)
+            rect(cell, "Metal3", at(gate) - LINE_W / 2, stack_y, at(gate) + LINE_W / 2, y + 1.48)
+            terminals.append((f"c{bit}", at(gate), stack_y))
+            rect(cell, "Metal3", at(vss_x) - LINE_W / 2, tie, at(vss_x) + LINE_W / 2, y - 0.65)
+
+        for key, ys in spans.items():
+            x = at(collectors[key])
+            rect(cell, "Metal3", x - LINE_W / 2, min(ys) - 0.15, x + LINE_W / 2, max(ys) + 0.15)
+        terminals.append(("vss", at(vss_x), stack_y))
+    return cell, terminals
+
+# -----------------------------------------------------------------------------
+# Decoupling column
+# -----------------------------------------------------------------------------
+def decap_cell():
+    """The decoupling capacitors stacked, their plates joined on vss. Each
+    top plate lands on Metal3 on the left; the vf plates also join on a
+    TopMetal1 spine on the right. Returns the cell and its ties (net, x, y)."""
+    cell = layout.create_cell("dg_decap")
+    widest = max(size for _, size in DECAPS)
+    spine_x = widest + PLATE + 0.7
+    y, ties, centres = 0.0, [], []
+    for net, size in DECAPS:
+        cap = device("cmim", w=size, l=size)
+        place(cell, cap, 0.0, y)
+        top = extent(cap, "TopMetal1")
+        tie = (-PLATE - 0.21 - 0.31, y + size / 2)
+        rect(cell, "TopMetal1", tie[0] - 0.82, tie[1] - 0.82, top.left + 1.0, tie[1] + 0.82)
+        top_via(cell, *tie)
+        via(cell, *tie, "Metal3", "Metal5")
+        ties.append((net, *tie))
+        if net == "vf":
+            centres.append(tie[1])
+            rect(cell, "TopMetal1", top.right - 1.0, tie[1] - 0.82, spine_x + 1.64, tie[1] + 0.82)
+        y += size + 2 * PLATE + 1.0
+    rect(cell, "Metal5", -PLATE, -PLATE, widest + PLATE, y - 1.0 - PLATE)
+    rect(cell, "TopMetal1", spine_x, min(centres) - 0.82, spine_x + 1.64, max(centres) + 0.82)
+    return cell, ties
+
+
+# -----------------------------------------------------------------------------
+# Assembly
+# -----------------------------------------------------------------------------
+TRACK_PITCH  = 1.2
+BUS_W        = 0.3
+CHANNEL_GAP  = 0.8                  # row edge to the first track
+UPPER_SHIFT  = 0.575                # upper row's pins fall between the lower's
+ARRAY_GAP    = 7.0                  # array origin above the last track
+ARRAY_SPACE  = 2.0                  # between arrays
+DECAP_GAP    = 3.0                  # decoupling beyond the last array
+DROP_W       = 0.2
+LINE_CLEAR   = 0.495                # centre to centre, pads included
+
+
+class Lines:
+    """Vertical Metal3 lines of the top cell, checked against each other,
+    and the span of each net along its track."""
+
+    def __init__(self, cell, tracks):
+        self.cell, self.drawn, self.spans, self.tracks = cell, [], {}, tracks
+
+    def clear(self, net, x, y1, y2, merge=True):
+        """Whether a line there keeps clear of the other nets' lines, and
+        of its own net's unless it may merge with them."""
+        y1, y2 = min(y1, y2), max(y1, y2)
+        for other, ox, oy1, oy2 in self.drawn:
+            if abs(ox - x) < LINE_CLEAR and y1 < oy2 + 0.6 and oy1 < y2 + 0.6 and (other != net or not merge):
+                return False
+        return True
+
+    def add(self, net, x, y1, y2, merge=True):
+        """Draw a line and return its x, which moves onto a close line of
+        the same net so that their vias coincide."""
+        x, y1, y2 = snap(x), min(y1, y2), max(y1, y2)
+        if not self.clear(net, x, y1, y2, merge):
+            raise ValueError(f"Metal3 line of {net} at x {x:.2f} runs into another net")
+        close = [ox for other, ox, oy1, oy2 in self.drawn
+                 if abs(ox - x) < LINE_CLEAR and y1 < oy2 + 0.6 and oy1 < y2 + 0.6]
+        if close:
+            rect(self.cell, "Metal3", min(x, close[0]) - DROP_W / 2, y2 - 0.1,
+                 max(x, close[0]) + DROP_W / 2, y2 + 0.15)
+            x = close[0]
+        self.drawn.append((net, x, y1, y2))
+        rect(self.cell, "Metal3", x - DROP_W / 2, y1 - 0.15, x + DROP_W / 2, y2 + 0.15)
+        self.spans.setdefault(net, []).append(x)
+        return x
+
+    def to_track(self, net, x, y):
+        """A line from (x, y) to the net's nearest track, with its via."""
+        ys = self.tracks[net]
+        target = min(ys, key=lambda t: abs(t - y))
+        line_x = self.add(net, x, y, target)
+        via(self.cell, line_x, target, "Metal3", "Metal4", pads=False)
+
+    def jog_to_track(self, net, x, y, jog_y):
+        """A line from (x, y) that jogs on Metal2 at jog_y to the nearest x
+        where it can run down to the net's track."""
+        target = min(self.tracks[net], key=lambda t: abs(t - jog_y))
+        x = snap(x)
+        if self.clear(net, x, y, target, merge=False):
+            self.to_track(net, x, y)
+            return
+        for k in range(12, 200):
+            for free in (x + 0.05 * k, x - 0.05 * k):
+                if self.clear(net, free, jog_y, target, merge=False):
+                    self.add(net, x, y, jog_y)
+                    via(self.cell, x, jog_y, "Metal2", "Metal3", pads=False)
+                    via(self.cell, free, jog_y, "Metal2", "Metal3", pads=False)
+                    rect(self.cell, "Metal2", min(x, free) - 0.15, jog_y - 0.15, max(x, free) + 0.15, jog_y + 0.15)
+                    self.to_track(net, free, jog_y)
+                    return
+        raise ValueError(f"no free place for the line of {net} near x {x:.2f}")
+
+
+def place_row(top, lines, cells, groups, y, flipped, shift):
+    """One transistor row with its lines to the channel. Returns the cell
+    boundaries and the row's end."""
+    x = shift
+    boundaries = []
+    for kind, _, count, *nets in groups:
+        if kind == "res":
+            width, length, node_p, node_n, far = nets
+            key = ("res", width, length)
+            if key not in cells:
+                cells[key] = res_cell(width, length)
+            cell, pins, size = cells[key]
+            nets = [node_p, far, node_n]
+        else:
+            cell, pins, size = cells[kind]
+            if kind == "gm":
+                in_p, in_n, out_p, out_n = nets
+                nets = [in_p, out_p, in_n, out_n]
+        for _ in range(count):
+            place(top, cell, x, y + ROW_HEIGHT if flipped else y, flip=flipped)
+            for (px, py), net in zip(pins, nets):
+                lines.to_track(net, x + px, y + (ROW_HEIGHT - py if flipped else py))
+            boundaries += [x + k * PAIR_PITCH for k in range(size)]
+            x += size * PAIR_PITCH
+    boundaries.append(x)
+    return boundaries, x
+
+
+def vss_drops(top, lines, boundaries, y, flipped):
+    """A row's vss rail to the nearest vss track, at the free cell
+    boundaries."""
+    rail = sum(VSS_RAIL) / 2
+    rail = y + (ROW_HEIGHT - rail if flipped else rail)
+    target = min(lines.tracks["vss"], key=lambda t: abs(t - rail))
+    drops = 0
+    for bx in boundaries:
+        try:
+            lines.add("vss", bx, rail, target, merge=False)
+        except ValueError:
+            continue
+        via(top, bx, rail, "Metal2", "Metal3", pads=False)
+        via(top, bx, target, "Metal3", "Metal4", pads=False)
+        drops += 1
+    assert drops >= 4, f"only {drops} vss drops"
+
+
+def assemble():
+    top = layout.create_cell(TOP)
+    cells = {"gm": gm_cell(), "tied": tied_cell(), "cm": cm_cell()}
+
+    # heights
+    channel_y = ROW_HEIGHT + CHANNEL_GAP
+    upper_y = channel_y + (len(CHANNEL) - 1) * TRACK_PITCH + CHANNEL_GAP
+    array_channel_y = upper_y + ROW_HEIGHT + CHANNEL_GAP
+    array_y = array_channel_y + (len(ARRAY_CHANNEL) - 1) * TRACK_PITCH + ARRAY_GAP
+    tracks = {}
+    for first, channel in ((channel_y, CHANNEL), (array_channel_y, ARRAY_CHANNEL)):
+        for k, nets in enumerate(channel):
+            for net in nets:
+                tracks.setdefault(net, []).append(first + k * TRACK_PITCH)
+    lines = Lines(top, tracks)
+
+    # rows
+    lower, lower_end = place_row(top, lines, cells, LOWER_ROW, 0.0, True, 0.0)
+    upper, upper_end = place_row(top, lines, cells, UPPER_ROW, upper_y, False, UPPER_SHIFT)
+
+    # arrays, their node lines jogging to free places in the upper row
+    x = 0.0
+    for node_p, node_n, unit, fixed in ARRAYS:
+        array, terminals = array_pair(unit, fixed)
+        box = array.dbbox()
+        ax = x - box.left
+        place(top, array, ax, array_y)
+        for name, tx, ty in terminals:
+            net = {"p": node_p, "n": node_n}.get(name, name)
+            if name in ("p", "n"):
+                lines.jog_to_track(net, ax + tx, array_y + ty, array_y + box.bottom - 1.0)
+            else:
+                lines.to_track(net, ax + tx, array_y + ty)
+        x = ax + box.right + ARRAY_SPACE
+
+    # decoupling column at the right end
+    decap, ties = decap_cell()
+    decap_x = max(x, lower_end, upper_end) + DECAP_GAP + 2.0
+    place(top, decap, decap_x, 0.0)
+    for net, tx, ty in ties:
+        if net in tracks:
+            lines.to_track(net, decap_x + tx, ty)
+    right = decap_x + max(s for _, s in DECAPS) + PLATE
+    for y in tracks["vss"]:
+        for k in range(1, 12):
+            cut(top, "Via4", decap_x + k * 2.0, y, 0.095)
+
+    # supplies: vss to the channel, vf rails out to the decoupling
+    vss_drops(top, lines, lower, 0.0, True)
+    vss_drops(top, lines, upper, upper_y, False)
+    rails_y = (ROW_HEIGHT - sum(VF_RAIL) / 2, upper_y + sum(VF_RAIL) / 2)
+    for y in rails_y:
+        rect(top, "Metal2", min(lower_end, upper_end) - 1.0, y - 0.5, right, y + 0.5)
+    for net, tx, ty in ties:
+        if net == "vf":
+            rail = min(rails_y, key=lambda r: abs(r - ty))
+            lines.add("vf", decap_x + tx, ty, rail)
+            via(top, decap_x + tx, rail, "Metal2", "Metal3", pads=False)
+
+    # tracks, each net as long as it needs, with the ports labelled
+    for first, channel in ((channel_y, CHANNEL), (array_channel_y, ARRAY_CHANNEL)):
+        for k, nets in enumerate(channel):
+            y = first + k * TRACK_PITCH
+            ends = []
+            for net in nets:
+                xs = lines.spans.get(net, []) + [0.0, right] * (net == "vss")
+                ends.append((min(xs) - 0.3, max(xs) + 0.3))
+                rect(top, "Metal4", ends[-1][0], y - BUS_W / 2, ends[-1][1], y + BUS_W / 2)
+                if net in PORTS:
+                    label(top, "Metal4", net, min(xs), y)
+            ends.sort()
+            assert all(a[1] + 0.3 < b[0] for a, b in zip(ends, ends[1:])), f"nets overlap on track {nets}"
+
+    label(top, "Metal2", "vss", PAIR_PITCH / 2, ROW_HEIGHT - sum(VSS_RAIL) / 2)
+    label(top, "Metal2", "vf", PAIR_PITCH / 2, ROW_HEIGHT - sum(VF_RAIL) / 2)
+    return top
+
+
+if __name__ == "__main__":
+    # A failed run must leave no stale layout behind for the checks.
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
+    assemble()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
