@@ -318,9 +318,10 @@ def run_static(ctx, deck, name):
 
 
 # Section targets at code 7, typ: BQ2 and BQ1 from the ideal cascade, the
-# real pole refitted against the TIA's own roll-off
+# real pole refitted so that it, the TIA's own roll-off and the sections'
+# cell poles together make the target's -6, -12 and -20 dB points
 BQ1_F0_HZ = 389.2e6
-RPOLE_HZ = 390.0e6
+RPOLE_HZ = 356.0e6
 
 SECTIONS = """ac dec 40 1meg 5g
 let tia = v(xdut.tn) - v(xdut.tp)
@@ -344,10 +345,12 @@ def section_fits(ctx, code):
     freq = np.real(data["frequency"])
     fits = {"tia_ohm": abs(data["tia"][0]),
             "tia_f3_hz": figures.bandwidth_hz(freq, np.abs(data["tia"]))}
+    # pairs by their magnitude, which is what the shape is held to
     for name, key, target_hz in (("bq2", "hbq2", biquad.BQ2_F0_HZ), ("bq1", "hbq1", BQ1_F0_HZ)):
         scale = biquad.code_fraction(biquad.NOMINAL_CODE) / biquad.code_fraction(code)
-        fits[f"{name}_f0_hz"], fits[f"{name}_q"], fits[f"{name}_gain"] = \
-            biquad.fit_pair(freq, data[key], 2 * target_hz * scale)
+        fits[f"{name}_f0_hz"], fits[f"{name}_q"] = \
+            figures.fit_pair_magnitude(freq, data[key], 2.5 * target_hz * scale)
+        fits[f"{name}_gain"] = abs(data[key][0])
     fits["rpole_hz"], fits["rpole_gain"] = figures.fit_real_pole(freq, data["hrp"], 0.8e9)
     vdiff = np.abs(data["vdiff"])
     fits["f3_hz"] = figures.bandwidth_hz(freq, vdiff)

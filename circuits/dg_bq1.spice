@@ -49,10 +49,10 @@ xcm2d outp outn vf vss dg_cm
 * each lsb is 4.33 % of its node at code 7, and each fixed part tops the
 * node's own gates, drains and wire up to 0.697 of it, so C1/C2 holds at
 * every code
-xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.745u cf=8.76u
-xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.745u cf=8.76u
-xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.567u cf=4.73u
-xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.567u cf=4.73u
+xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.52u
+xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.52u
+xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.24u
+xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.24u
 
 * rail decoupling
 xdf1 vf vss cap_cmim w=26u l=26u

@@ -3,10 +3,10 @@
 * ============================================================================
 * gin = 6 and gl = 4 units give back a gain of 1.5 (1.38 with the cells'
 * output conductance), so the sections ahead run at the lower swing of the
-* level plan and the chain still makes 60 dBohm. gl on about 410 fF a side at
+* level plan and the chain still makes 60 dBohm. gl on about 445 fF a side at
 * code 7, of which 150 fF is the next stage and the test buffer, puts the
-* pole near 390 MHz, which with the TIA's own roll-off stands for the
-* target's real pole.
+* pole near 356 MHz, which with the TIA's own roll-off and the sections'
+* cell poles stands for the target's real pole at 334 MHz.
 
 .subckt dg_rpole inp inn outp outn c0 c1 c2 c3 vf vss
 
@@ -29,8 +29,8 @@ xcm1 outp outn vf vss dg_cm
 
 * trim arrays
 * lsb 4.33 % of the node at code 7
-xap outp vss c0 c1 c2 c3 vss dg_capbank cu=3.6u cf=5.2u
-xan outn vss c0 c1 c2 c3 vss dg_capbank cu=3.6u cf=5.2u
+xap outp vss c0 c1 c2 c3 vss dg_capbank cu=3.75u cf=6.59u
+xan outn vss c0 c1 c2 c3 vss dg_capbank cu=3.75u cf=6.59u
 
 * rail decoupling
 xdf1 vf vss cap_cmim w=26u l=26u

@@ -381,6 +381,37 @@ def fit_real_pole(freq, response, f_max):
     return c / b / (2 * np.pi), 1 / c
 
 
+def fit_pair_magnitude(freq, response, f_max):
+    """f0 and Q of the ideal pole pair whose magnitude, normalised to DC,
+    best matches the response's up to f_max, in dB. The cells' excess phase
+    moves a complex fit's f0 and Q but hardly the magnitude, which is what
+    the filter's shape is held to."""
+    freq, response = _sweep(freq, response)
+    band = freq <= f_max
+    if np.count_nonzero(band) < 10:
+        raise ValueError(f"fewer than 10 points below {f_max:g} Hz")
+    level = _decibels(response[band]) - _decibels(response[:1])[0]
+    x = freq[band]
+
+    def error(f0, q):
+        u = x / f0
+        model = -10 * np.log10((1 - u**2) ** 2 + (u / q) ** 2)
+        return float(np.sqrt(np.mean((model - level) ** 2)))
+
+    # coarse grid, then halving steps around the best point
+    f0_grid = np.geomspace(f_max / 20, f_max, 121)
+    q_grid = np.geomspace(0.3, 5, 121)
+    _, f0, q = min((error(f, g), f, g) for f in f0_grid for g in q_grid)
+    step_f, step_q = f0_grid[1] / f0_grid[0], q_grid[1] / q_grid[0]
+    for _ in range(40):
+        step_f, step_q = np.sqrt(step_f), np.sqrt(step_q)
+        _, f0, q = min((error(f0 * a, q * b), f0 * a, q * b)
+                       for a in (1 / step_f, 1, step_f) for b in (1 / step_q, 1, step_q))
+    if f0 in (f0_grid[0], f0_grid[-1]) or not 0.3 < q < 5:
+        raise ValueError("the magnitude is no pole pair inside the band")
+    return float(f0), float(q)
+
+
 def shape_ratios(freq, mag):
     """The -6, -12 and -20 dB frequencies over the -3 dB frequency."""
     f3 = bandwidth_hz(freq, mag)

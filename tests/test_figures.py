@@ -474,3 +474,36 @@ def test_shape_ratios_of_the_target_and_of_a_wider_filter():
     single = figures.shape_ratios(freq, np.abs(1 / (1 + 1j * freq / 250e6)))
     assert single[0] == pytest.approx(np.sqrt(3), rel=1e-2)
     assert single[2] > 2 * ratios[2]
+
+
+# -----------------------------------------------------------------------------
+# Pole pair from the magnitude
+# -----------------------------------------------------------------------------
+
+def _pair(freq, f0, q):
+    s = 1j * freq / f0
+    return 1 / (s**2 + s / q + 1)
+
+
+def test_magnitude_pair_fit_recovers_a_pair_and_ignores_excess_phase():
+    freq = np.logspace(6, 9.3, 300)
+    response = _pair(freq, 389.2e6, 0.60) * np.exp(-2j * np.pi * freq * 30e-12)
+    f0, q = figures.fit_pair_magnitude(freq, response, 1e9)
+    assert f0 == pytest.approx(389.2e6, rel=2e-3)
+    assert q == pytest.approx(0.60, rel=2e-3)
+
+
+def test_magnitude_pair_fit_tells_high_q_from_low_q():
+    freq = np.logspace(6, 9.3, 300)
+    low = figures.fit_pair_magnitude(freq, _pair(freq, 538e6, 0.47), 1.2e9)
+    high = figures.fit_pair_magnitude(freq, _pair(freq, 538e6, 0.94), 1.2e9)
+    assert low[1] == pytest.approx(0.47, rel=5e-3)
+    assert high[1] == pytest.approx(0.94, rel=5e-3)
+
+
+def test_magnitude_pair_fit_refuses_a_single_pole_and_a_short_band():
+    freq = np.logspace(6, 9.3, 300)
+    with pytest.raises(ValueError):
+        figures.fit_pair_magnitude(freq, 1 / (1 + 1j * freq / 1e6), 1e9)
+    with pytest.raises(ValueError):
+        figures.fit_pair_magnitude(freq, _pair(freq, 389e6, 0.6), 1.1e6)
