@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
 
-.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots layout clean
+.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots layout pex clean
 
 # -----------------------------------------------------------------------------
 # Main job: the pulse bench at one corner
@@ -29,7 +29,7 @@ check: test signoff
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl pex
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -62,6 +62,13 @@ plots: deps rtl
 # -----------------------------------------------------------------------------
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/dg_bq2.py
+
+# Magic's extraction through signoff, then its small internal couplings
+# lumped (layout/lump_pex.py); both configurations simulate build/pex
+pex: layout
+	$(SIGNOFF) extract layout/extract.toml dg_bq2
+	@mkdir -p build/pex
+	$(PYTHON) layout/lump_pex.py build/extracted/dg_bq2.spice build/pex/dg_bq2.spice
 
 # -----------------------------------------------------------------------------
 # Set-up
