@@ -7,6 +7,9 @@ CORNER  ?= typ
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Runs outside sign-off simulate the drawn biquad's extracted layout too
+export DG_EXTRACTED := build/pex
+
 # rtl.mk has rules of its own, so the default goal is named here
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
@@ -18,7 +21,7 @@ include rtl/rtl.mk
 # -----------------------------------------------------------------------------
 all: pulse
 
-pulse: deps rtl
+pulse: deps rtl pex
 	$(PYTHON) benches/pulse.py --corner $(CORNER) | $(PYTHON) benches/table.py pulse $(CORNER)
 
 # -----------------------------------------------------------------------------
@@ -40,18 +43,19 @@ signoff: rtl pex
 headroom: deps
 	$(PYTHON) benches/headroom.py --corner slow_cold --corner crossing --corner typ
 
-review: deps rtl
+review: deps rtl pex
 	$(PYTHON) benches/review.py --corner $(CORNER)
+	$(PYTHON) benches/bq2_q.py
 
 # records too long for CI, written to doc/crossings.md and doc/mismatch.md
-crossings: deps rtl
+crossings: deps rtl pex
 	$(PYTHON) benches/records.py crossings
 
-mismatch: deps rtl
+mismatch: deps rtl pex
 	$(PYTHON) benches/records.py mismatch
 
 # datasheet curves: the pulse and ac benches at typ, then the PNG files
-plots: deps rtl
+plots: deps rtl pex
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) benches/pulse.py --corner typ
 	$(PYTHON) benches/ac.py --corner typ
