@@ -31,20 +31,29 @@ BITS        = 4
 # output p and n), of a unit whose outputs are tied to its inputs (p, n),
 # of a common-mode cell (node a and b), or of an rppd pair (width, length,
 # node p and n, far end). A crossed group takes its n net on its p input.
-# The lower row is drawn upside down, so both rows face the channel.
+# The lower row is drawn upside down, so the rows meet at their vss rails.
+# The units of each node stand together, x's at the left, v1's where g2
+# ends and v2's at the right, and a group split between the rows has both
+# halves at the same place.
 LOWER_ROW = [
-    ("gm",   "g2",  10, "xn",   "xp",   "v1p",  "v1n"),
-    ("res",  "rx",   1, 4.0,    2.1,    "xp",   "xn",  "ref"),
-    ("gm",   "g0",  15, "inn",  "inp",  "xp",   "xn"),
-    ("gm",   "g7",   4, "f7p",  "f7n",  "xp",   "xn"),
+    ("gm",   "g0",   9, "inn",  "inp",  "xp",   "xn"),
+    ("gm",   "g7",   2, "f7p",  "f7n",  "xp",   "xn"),
+    ("gm",   "g2",   5, "xn",   "xp",   "v1p",  "v1n"),
+    ("gm",   "g4",   4, "f4p",  "f4n",  "v1p",  "v1n"),
+    ("gm",   "g3",   2, "v1n",  "v1p",  "outp", "outn"),
+    ("cm",   "cm2",  2, "outp", "outn"),
+    ("tied", "rf",   4, "ref",  "ref"),
 ]
 UPPER_ROW = [
+    ("gm",   "g0",   6, "inn",  "inp",  "xp",   "xn"),
+    ("res",  "rx",   1, 4.0,    2.1,    "xp",   "xn",  "ref"),
+    ("gm",   "g7",   2, "f7p",  "f7n",  "xp",   "xn"),
+    ("gm",   "g2",   5, "xn",   "xp",   "v1p",  "v1n"),
     ("res",  "r1",   1, 2.0,    7.82,   "v1p",  "v1n", "ref"),
-    ("gm",   "g4",   4, "f4p",  "f4n",  "v1p",  "v1n"),
     ("cm",   "cm1",  1, "v1p",  "v1n"),
-    ("gm",   "g3",   4, "v1n",  "v1p",  "outp", "outn"),
-    ("cm",   "cm2",  4, "outp", "outn"),
-    ("tied", "rf",   8, "ref",  "ref"),
+    ("gm",   "g3",   2, "v1n",  "v1p",  "outp", "outn"),
+    ("cm",   "cm2",  2, "outp", "outn"),
+    ("tied", "rf",   4, "ref",  "ref"),
 ]
 
 # Trim arrays above the upper row: node p and n, unit and fixed part
@@ -54,48 +63,45 @@ ARRAYS = [
 ]
 
 # Units of one array pair, bottom row first: bit and side of each unit, d
-# for a dummy shorted to its column. Every column holds one side, so that
-# its top plates join in one stripe, and each bit of each side has its
-# centroid at the centre. The sides meet at two column edges only, and bit
-# 3 fills the outer rows, so that its bottom plate track runs alone.
+# for a dummy shorted to its column, v for a column of dummies on vss.
+# Every column holds one side, so that its top plates join in one stripe,
+# and each bit of each side has its centroid at the centre. The sides meet
+# at two places only, where a vss column stands between them, and bit 3
+# fills the outer rows, so that its bottom plate track runs alone.
 ARRAY_PATTERN = [
-    "3p 3p 3n 3n 3n 3n 3p 3p",
-    "2p 0p 2n 0n 1n 2n 1p 2p",
-    "2p 1p 2n 1n dn 2n dp 2p",
-    "3p 3p 3n 3n 3n 3n 3p 3p",
+    "3p 3p v 3n 3n 3n 3n v 3p 3p",
+    "2p 0p v 2n 0n 1n 2n v 1p 2p",
+    "2p 1p v 2n 1n dn 2n v dp 2p",
+    "3p 3p v 3n 3n 3n 3n v 3p 3p",
 ]
 
-# Decoupling column at the right, bottom first: top plate net and size
+# Decoupling column at the right, bottom first: top plate net and size.
+# The ref capacitor ties to the lower row's ref track and the vf ones to
+# the upper row's rail, so that their lines stay apart.
 DECAPS = [
-    ("vf",  26.0),
     ("ref", 26.0),
     ("vf",  26.0),
+    ("vf",  26.0),
 ]
 
-# Channel between the rows, bottom track first. Nets on one track must not
-# overlap along it. The lower row's nets come first and the upper row's
-# last, and a vss track separates the sides of each node.
-CHANNEL = [
-    ("inp",  "f7p"),
-    ("inn",  "f7n"),
-    ("vss",),
-    ("xp",),
-    ("vss",),
-    ("xn",),
-    ("vss",),
-    ("v1p",),
-    ("vss",),
-    ("v1n",),
-    ("ref",),
-    ("outp",),
-    ("vss",),
-    ("outn",),
-    ("vss",),
-    ("f4p",),
-    ("f4n",),
+# Metal4 tracks over each row, from its vss rail toward its vf rail, in
+# the cell's own heights. Each node runs only over its own units, close to
+# the pins at GATE_Y and DRAIN_Y, and a vss track separates its sides.
+# Nets on one track must not overlap along it, and no track may cross the
+# common-mode cells' joins (CM_JOIN_Y).
+ROW_TRACKS = [
+    (1.8,  "v1p"),
+    (3.0,  "vss"),
+    (4.2,  "v1n"),
+    (5.4,  "xp",   "outp"),
+    (6.6,  "vss"),
+    (7.8,  "xn",   "outn"),
+    (11.6, "ref"),
+    (12.8, "inp",  "f7p",  "f4p"),
+    (14.0, "inn",  "f7n",  "f4n"),
 ]
 
-# Channel between the upper row and the arrays
+# Code channel between the upper row and the arrays
 ARRAY_CHANNEL = [
     ("c0",),
     ("c1",),
@@ -204,7 +210,7 @@ def label(cell, name, text, x, y):
 # Heights are shared by every cell in a row, so the rails, wells and taps
 # abut. Each column has its source on the outer side and its drain toward
 # the pair's centre, where the well tie sits. Pins are near the vss rail,
-# which faces the channel.
+# which faces the other row.
 PAIR_PITCH  = 4.6
 PAIR_CENTRE = 2.3
 COLUMN_X    = 0.64      # active edge of the left column
@@ -312,6 +318,9 @@ def tied_cell():
     return cell, pair(cell, 0.0, half, half), 1
 
 
+CM_LINES = []       # the common-mode cell's own Metal3: node, x, y1, y2
+
+
 def cm_cell():
     """dg_cm: self-connected and cross-coupled inverters on nodes a and b.
     The pins of each node join on Metal4 inside the cell. Pins: a, b."""
@@ -320,9 +329,10 @@ def cm_cell():
     cross = (CM_WX * CM_WN, CM_WX * CM_WP, CM_L, None)
     a1, b1, a2 = pair(cell, 0.0, plain, cross)
     a3, b2, b3 = pair(cell, PAIR_PITCH, cross, plain)
-    for pins, y in (((a1, a2, a3), CM_JOIN_Y[0]), ((b1, b2, b3), CM_JOIN_Y[1])):
+    for node, (pins, y) in enumerate((((a1, a2, a3), CM_JOIN_Y[0]), ((b1, b2, b3), CM_JOIN_Y[1]))):
         for px, py in pins:
             rect(cell, "Metal3", px - 0.1, py, px + 0.1, y + 0.15)
+            CM_LINES.append((node, px, py, y + 0.15))
             via(cell, px, y, "Metal3", "Metal4", pads=False)
         rect(cell, "Metal4", pins[0][0] - 0.15, y - 0.15, pins[-1][0] + 0.15, y + 0.15)
     return cell, [a1, b3], 2
@@ -359,7 +369,7 @@ def res_cell(width, length):
 
 def line_place(x):
     """The nearest of the places where a pair's lines leave, so that a
-    resistor's lines fall in step with the transistors' between the rows."""
+    resistor's lines fall in step with the transistors'."""
     places = [k * PAIR_PITCH + COLUMN_X + u for k in range(-1, 20) for u in (GATE_LINE, DRAIN_LINE)]
     places += [k * PAIR_PITCH + PAIR_CENTRE * 2 - COLUMN_X - u for k in range(-1, 20) for u in (GATE_LINE, DRAIN_LINE)]
     return min(places, key=lambda p: abs(p - x))
@@ -371,7 +381,8 @@ def line_place(x):
 # mirror image, and the fixed parts below them. A ring of dummy units
 # surrounds the array. The dummies above and below it are shorted to their
 # column's node, because that column's top plate stripe runs over them;
-# those at the sides are tied to vss.
+# those at the sides and in the vss columns are tied to vss, and their
+# stripes join on a TopMetal1 bar above the array.
 PLATE       = 0.6       # Metal5 beyond MIM
 PLATE_GAP   = 0.7       # between plates, which keeps the floating bottom
                         # plates' coupling low
@@ -464,7 +475,8 @@ def array_pair(unit, fixed):
         rect(cell, "Metal5", x - PLATE, high - EXTENSION, x + unit + PLATE, high)
         for y in (tie_low, tie_high):
             cut(cell, "TopVia1", x + unit / 2, y, 0.21)
-    for j in (0, last_column):
+    grounded = [0, last_column] + [j for j in range(1, columns + 1) if sides[j - 1] == "v"]
+    for j in grounded:
         x = j * slot
         rect(cell, "Metal5", x - PLATE, low, x + unit + PLATE, high)
     for r in range(rows):
@@ -481,10 +493,13 @@ def array_pair(unit, fixed):
     p_bus = (low - P_BUS_GAP - P_BUS_HEIGHT, low - P_BUS_GAP)
     p_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "p"]
     n_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "n"]
+    shield = stripe_high + TM1_SPACE
     for j in range(last_column + 1):
         x = j * slot
         y1 = n_bus if j in n_columns else stripe_low
-        rect(cell, "TopMetal1", x + stripe.left, y1, x + stripe.right, stripe_high)
+        y2 = shield + BUS_HEIGHT if j in grounded else stripe_high
+        rect(cell, "TopMetal1", x + stripe.left, y1, x + stripe.right, y2)
+    rect(cell, "TopMetal1", stripe.left, shield, last_column * slot + stripe.right, shield + BUS_HEIGHT)
     for j in p_columns:
         x = j * slot + unit / 2
         rect(cell, "Metal5", x - 0.5, p_bus[0], x + 0.5, low)
@@ -617,18 +632,22 @@ def decap_cell():
 # -----------------------------------------------------------------------------
 TRACK_PITCH  = 1.2
 BUS_W        = 0.3
-CHANNEL_GAP  = 0.8                  # row edge to the first track
-UPPER_SHIFT  = 0.575                # upper row's pins fall between the lower's
+ROW_GAP      = 1.0                  # between the rows' vss rails
+CHANNEL_GAP  = 0.8                  # row edge to the first array code track
 ARRAY_GAP    = 7.0                  # array origin above the last track
 ARRAY_SPACE  = 2.0                  # between arrays
 DECAP_GAP    = 3.0                  # decoupling beyond the last array
 DROP_W       = 0.2
 LINE_CLEAR   = 0.495                # centre to centre, pads included
+LINK_STEP    = 0.05
+
+# First array's left edge, so that both arrays stand over v1's and v2's units
+ARRAY_X      = 9.0
 
 
 class Lines:
     """Vertical Metal3 lines of the top cell, checked against each other,
-    and the span of each net along its track."""
+    and the span of each net along each of its tracks."""
 
     def __init__(self, cell, tracks):
         self.cell, self.drawn, self.spans, self.tracks = cell, [], {}, tracks
@@ -638,7 +657,9 @@ class Lines:
         of its own net's unless it may merge with them."""
         y1, y2 = min(y1, y2), max(y1, y2)
         for other, ox, oy1, oy2 in self.drawn:
-            if abs(ox - x) < LINE_CLEAR and y1 < oy2 + 0.6 and oy1 < y2 + 0.6 and (other != net or not merge):
+            # short lines are drawn as wide as their pads
+            reach = LINE_CLEAR + 0.1 * (oy2 - oy1 < 0.75 or y2 - y1 < 0.75)
+            if abs(ox - x) < reach and y1 < oy2 + 0.6 and oy1 < y2 + 0.6 and (other != net or not merge):
                 return False
         return True
 
@@ -655,16 +676,28 @@ class Lines:
                  max(x, close[0]) + DROP_W / 2, y2 + 0.15)
             x = close[0]
         self.drawn.append((net, x, y1, y2))
-        rect(self.cell, "Metal3", x - DROP_W / 2, y1 - 0.15, x + DROP_W / 2, y2 + 0.15)
-        self.spans.setdefault(net, []).append(x)
+        # A short line is as wide as its pads, which would leave a notch.
+        width = 2 * PAD if y2 - y1 < 0.75 else DROP_W
+        rect(self.cell, "Metal3", x - width / 2, y1 - 0.15, x + width / 2, y2 + 0.15)
         return x
+
+    def free(self, net, x, y1, y2, step):
+        """Draw a line at the first free place from x on, in steps."""
+        for k in range(400):
+            if self.clear(net, x + k * step, y1, y2, merge=False):
+                return self.add(net, x + k * step, y1, y2, merge=False)
+        raise ValueError(f"no free place for the line of {net}")
+
+    def reach(self, net, x, y):
+        """Extend the net's track at height y to x."""
+        self.spans.setdefault((net, snap(y)), []).append(x)
 
     def to_track(self, net, x, y):
         """A line from (x, y) to the net's nearest track, with its via."""
-        ys = self.tracks[net]
-        target = min(ys, key=lambda t: abs(t - y))
+        target = min(self.tracks[net], key=lambda t: abs(t - y))
         line_x = self.add(net, x, y, target)
         via(self.cell, line_x, target, "Metal3", "Metal4", pads=False)
+        self.reach(net, line_x, target)
 
     def jog_to_track(self, net, x, y, jog_y):
         """A line from (x, y) that jogs on Metal2 at jog_y to the nearest x
@@ -685,11 +718,30 @@ class Lines:
                     return
         raise ValueError(f"no free place for the line of {net} near x {x:.2f}")
 
+    def link(self, net, low, high):
+        """One line joining the net's tracks at heights low and high, at the
+        free place nearest the middle of what both tracks reach."""
+        xs = self.spans[(net, snap(low))] + self.spans[(net, snap(high))]
+        left = max(min(self.spans[(net, snap(low))]), min(self.spans[(net, snap(high))]))
+        right = min(max(self.spans[(net, snap(low))]), max(self.spans[(net, snap(high))]))
+        if left > right:
+            left, right = min(xs), max(xs)
+        middle = snap((left + right) / 2)
+        for k in range(round((right - left) / LINK_STEP) + 1):
+            for x in (middle + k * LINK_STEP, middle - k * LINK_STEP):
+                if left <= x <= right and self.clear(net, x, low, high, merge=False):
+                    self.add(net, x, low, high, merge=False)
+                    for y in (low, high):
+                        via(self.cell, x, y, "Metal3", "Metal4", pads=False)
+                        self.reach(net, x, y)
+                    return
+        raise ValueError(f"no free place to join the tracks of {net}")
 
-def place_row(top, lines, cells, groups, y, flipped, shift):
-    """One transistor row with its lines to the channel. Returns the cell
+
+def place_row(top, lines, cells, groups, y, flipped):
+    """One transistor row with its lines to its own tracks. Returns the cell
     boundaries and the row's end."""
-    x = shift
+    x = 0.0
     boundaries = []
     for kind, _, count, *nets in groups:
         if kind == "res":
@@ -706,6 +758,10 @@ def place_row(top, lines, cells, groups, y, flipped, shift):
                 nets = [in_p, out_p, in_n, out_n]
         for _ in range(count):
             place(top, cell, x, y + ROW_HEIGHT if flipped else y, flip=flipped)
+            if kind == "cm":
+                for node, px, y1, y2 in CM_LINES:
+                    height = [y + (ROW_HEIGHT - v if flipped else v) for v in (y1, y2)]
+                    lines.drawn.append((nets[node], x + px, min(height), max(height)))
             for (px, py), net in zip(pins, nets):
                 lines.to_track(net, x + px, y + (ROW_HEIGHT - py if flipped else py))
             boundaries += [x + k * PAIR_PITCH for k in range(size)]
@@ -714,20 +770,26 @@ def place_row(top, lines, cells, groups, y, flipped, shift):
     return boundaries, x
 
 
+def row_height(y, flipped, height):
+    """A height inside a row, given from its vss rail, in the top cell."""
+    return y + (ROW_HEIGHT - height if flipped else height)
+
+
 def vss_drops(top, lines, boundaries, y, flipped):
-    """A row's vss rail to the nearest vss track, at the free cell
-    boundaries."""
-    rail = sum(VSS_RAIL) / 2
-    rail = y + (ROW_HEIGHT - rail if flipped else rail)
-    target = min(lines.tracks["vss"], key=lambda t: abs(t - rail))
+    """A row's vss rail to its vss tracks, at free cell boundaries."""
+    rail = row_height(y, flipped, sum(VSS_RAIL) / 2)
+    targets = [row_height(y, flipped, height) for height, *nets in ROW_TRACKS if "vss" in nets]
+    far = max(targets, key=lambda t: abs(t - rail))
     drops = 0
     for bx in boundaries:
         try:
-            lines.add("vss", bx, rail, target, merge=False)
+            lines.add("vss", bx, rail, far, merge=False)
         except ValueError:
             continue
         via(top, bx, rail, "Metal2", "Metal3", pads=False)
-        via(top, bx, target, "Metal3", "Metal4", pads=False)
+        for target in targets:
+            via(top, bx, target, "Metal3", "Metal4", pads=False)
+            lines.reach("vss", bx, target)
         drops += 1
     assert drops >= 4, f"only {drops} vss drops"
 
@@ -736,24 +798,27 @@ def assemble():
     top = layout.create_cell(TOP)
     cells = {"gm": gm_cell(), "tied": tied_cell(), "cm": cm_cell()}
 
-    # heights
-    channel_y = ROW_HEIGHT + CHANNEL_GAP
-    upper_y = channel_y + (len(CHANNEL) - 1) * TRACK_PITCH + CHANNEL_GAP
+    # heights: the lower row upside down, its vss rail facing the upper's
+    upper_y = ROW_HEIGHT + ROW_GAP
     array_channel_y = upper_y + ROW_HEIGHT + CHANNEL_GAP
     array_y = array_channel_y + (len(ARRAY_CHANNEL) - 1) * TRACK_PITCH + ARRAY_GAP
     tracks = {}
-    for first, channel in ((channel_y, CHANNEL), (array_channel_y, ARRAY_CHANNEL)):
-        for k, nets in enumerate(channel):
-            for net in nets:
-                tracks.setdefault(net, []).append(first + k * TRACK_PITCH)
+    for height, *nets in ROW_TRACKS:
+        for net in nets:
+            tracks.setdefault(net, []).extend([row_height(0.0, True, height), row_height(upper_y, False, height)])
+    for k, nets in enumerate(ARRAY_CHANNEL):
+        for net in nets:
+            tracks.setdefault(net, []).append(array_channel_y + k * TRACK_PITCH)
     lines = Lines(top, tracks)
 
     # rows
-    lower, lower_end = place_row(top, lines, cells, LOWER_ROW, 0.0, True, 0.0)
-    upper, upper_end = place_row(top, lines, cells, UPPER_ROW, upper_y, False, UPPER_SHIFT)
+    lower, lower_end = place_row(top, lines, cells, LOWER_ROW, 0.0, True)
+    upper, upper_end = place_row(top, lines, cells, UPPER_ROW, upper_y, False)
+    rect(top, "Metal1", 0.0, ROW_HEIGHT - 0.2, min(lower_end, upper_end), upper_y + 0.2)
+    rect(top, "Metal2", 0.0, ROW_HEIGHT - 0.2, min(lower_end, upper_end), upper_y + 0.2)
 
     # arrays, their node lines jogging to free places in the upper row
-    x = 0.0
+    x = ARRAY_X
     for node_p, node_n, unit, fixed in ARRAYS:
         array, terminals = array_pair(unit, fixed)
         box = array.dbbox()
@@ -775,35 +840,57 @@ def assemble():
         if net in tracks:
             lines.to_track(net, decap_x + tx, ty)
     right = decap_x + max(s for _, s in DECAPS) + PLATE
-    for y in tracks["vss"]:
+    row_vss = [y for y in tracks["vss"] if y < array_channel_y]
+    for y in row_vss:
         for k in range(1, 12):
             cut(top, "Via4", decap_x + k * 2.0, y, 0.095)
 
-    # supplies: vss to the channel, vf rails out to the decoupling
+    # supplies: vss to each row's shields, vf rails out to the decoupling
     vss_drops(top, lines, lower, 0.0, True)
     vss_drops(top, lines, upper, upper_y, False)
-    rails_y = (ROW_HEIGHT - sum(VF_RAIL) / 2, upper_y + sum(VF_RAIL) / 2)
+    for y in row_vss:
+        lines.reach("vss", 0.0, y)
+        lines.reach("vss", right, y)
+
+    # the code channel's vss down to the upper row's, and the rows' vf rails
+    # joined, both beyond the rows' right end
+    code_vss = [y for y in tracks["vss"] if y > array_channel_y][0]
+    upper_vss = max(row_vss)
+    x = lines.free("vss", decap_x - 2.6, upper_vss, code_vss, -0.05)
+    for y in (upper_vss, code_vss):
+        via(top, x, y, "Metal3", "Metal4", pads=False)
+        lines.reach("vss", x, y)
+    rails_y = (row_height(0.0, True, sum(VF_RAIL) / 2), row_height(upper_y, False, sum(VF_RAIL) / 2))
     for y in rails_y:
         rect(top, "Metal2", min(lower_end, upper_end) - 1.0, y - 0.5, right, y + 0.5)
+    x = lines.free("vf", decap_x - 2.6, rails_y[0], rails_y[1], -0.05)
+    for y in rails_y:
+        via(top, x, y, "Metal2", "Metal3", pads=False)
     for net, tx, ty in ties:
         if net == "vf":
             rail = min(rails_y, key=lambda r: abs(r - ty))
             lines.add("vf", decap_x + tx, ty, rail)
             via(top, decap_x + tx, rail, "Metal2", "Metal3", pads=False)
 
+    # nets on the tracks of both rows joined across the rows
+    for height, *nets in ROW_TRACKS:
+        low, high = row_height(0.0, True, height), row_height(upper_y, False, height)
+        for net in nets:
+            if net != "vss" and (net, snap(low)) in lines.spans and (net, snap(high)) in lines.spans:
+                lines.link(net, low, high)
+
     # tracks, each net as long as it needs, with the ports labelled
-    for first, channel in ((channel_y, CHANNEL), (array_channel_y, ARRAY_CHANNEL)):
-        for k, nets in enumerate(channel):
-            y = first + k * TRACK_PITCH
-            ends = []
-            for net in nets:
-                xs = lines.spans.get(net, []) + [0.0, right] * (net == "vss")
-                ends.append((min(xs) - 0.3, max(xs) + 0.3))
-                rect(top, "Metal4", ends[-1][0], y - BUS_W / 2, ends[-1][1], y + BUS_W / 2)
-                if net in PORTS:
-                    label(top, "Metal4", net, min(xs), y)
-            ends.sort()
-            assert all(a[1] + 0.3 < b[0] for a, b in zip(ends, ends[1:])), f"nets overlap on track {nets}"
+    labelled = set()
+    rows = {}
+    for (net, y), xs in lines.spans.items():
+        rows.setdefault(y, []).append((min(xs) - 0.3, max(xs) + 0.3, net))
+        rect(top, "Metal4", min(xs) - 0.3, y - BUS_W / 2, max(xs) + 0.3, y + BUS_W / 2)
+        if net in PORTS and net not in labelled:
+            label(top, "Metal4", net, min(xs), y)
+            labelled.add(net)
+    for y, ends in rows.items():
+        ends.sort()
+        assert all(a[1] + 0.3 < b[0] for a, b in zip(ends, ends[1:])), f"nets overlap on the track at {y:.2f}"
 
     label(top, "Metal2", "vss", PAIR_PITCH / 2, ROW_HEIGHT - sum(VSS_RAIL) / 2)
     label(top, "Metal2", "vf", PAIR_PITCH / 2, ROW_HEIGHT - sum(VF_RAIL) / 2)

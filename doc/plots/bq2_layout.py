@@ -12,7 +12,7 @@ GDS    = "build/layout/dg_bq2.gds"
 PNG    = "doc/plots/bq2_layout.png"
 TOP    = "dg_bq2"
 WIDTH  = 1400
-HEIGHT = 640
+HEIGHT = 600
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0)}    # kit text and marker layers
 
 view = lay.LayoutView()
