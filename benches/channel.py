@@ -207,7 +207,10 @@ vddd vddd_n 0 {{vddd}}
 {mixer('iin inn inp dc 0')}{dut()}
 * reltol 1e-3 and a 100 ps step limit: device evaluation is 85 % of the run.
 * xtrtol keeps trtol at 7, which ngspice would cut to 1 for the XSPICE parts.
-.options method=gear reltol=1e-3
+* Gmin stepping fails at tt and ss before source stepping finds the point,
+* so it is skipped; KLU and the looser abstol and vntol leave every step
+* as it was and save a quarter of the iterations.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 klu
 .control
 set xtrtol=7
 save v(outp) v(outn) v(strobe) {extra_save}

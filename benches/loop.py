@@ -136,7 +136,7 @@ def alone_cells(ctx):
     """Inside signoff the netlist holds the block under test (the extracted
     dg_bq2 of a drawn layout); circuits/ gives only what it lacks."""
     if not ctx.inside:
-        return spice.circuit(*ALONE_CELLS)
+        return spice.circuit(*ALONE_CELLS, extracted=os.environ.get("DG_EXTRACTED"))
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     held = {match.group(1).lower() for match in
             re.finditer(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
