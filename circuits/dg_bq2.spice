@@ -72,12 +72,13 @@ xg4b  f4p f4n v1p v1n vf vss dg_gm
 xg4c  f4p f4n v1p v1n vf vss dg_gm
 xg4d  f4p f4n v1p v1n vf vss dg_gm
 
-* damping G1, 1.05 kohm a side to the reference
-* With the cells' output conductance G1 is 1.12 mS, 9 % over the 1.02 mS
+* damping G1, 1.0 kohm a side to the reference
+* With the cells' output conductance G1 is about 1.16 mS, over the 1.02 mS
 * that QA = 0.80 needs, which takes back the Q that the cells' excess phase
-* adds. The centre tap gives v1 common-mode conductance without gate load.
-xr1p  v1p ref vss rppd w=2u l=7.82u
-xr1n  v1n ref vss rppd w=2u l=7.82u
+* and the drawn x node's lower pole add. The centre tap gives v1
+* common-mode conductance without gate load.
+xr1p  v1p ref vss rppd w=2u l=7.47u
+xr1n  v1n ref vss rppd w=2u l=7.47u
 
 * ----------------------------------------------------------------------------
 * Second integrator v2
@@ -118,15 +119,19 @@ xcm2d outp outn vf vss dg_cm
 * ----------------------------------------------------------------------------
 * Trim arrays
 * ----------------------------------------------------------------------------
-* At code 7 v1 carries 272 fF and v2 405 fF. The lsb is 5.25 % of v1 and
-* 4.26 % of v2, so C1/C2 falls toward code 0 and the ideal Q with it, where
-* the fixed cell poles lift Q most. sqrt(C1 C2) goes from 0.667 to 1.38 of
-* its code-7 value, a little wider than the other sections, because the
-* same excess phase pulls f0 down most at code 0.
-xa1p  v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.12u cf=1.93u
-xa1n  v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.12u cf=1.93u
-xa2p  outp vss c0 c1 c2 c3 vss dg_capbank cu=3.405u cf=3.7u
-xa2n  outn vss c0 c1 c2 c3 vss dg_capbank cu=3.405u cf=3.7u
+* The cells fill most of each node, and the drawn layout's wiring and the
+* off bits' bottom plates take the room that the fixed parts had, so the
+* fixed parts are the smallest MIM that the rules allow and the units
+* (9.4 and 10.1 fF) put code 7 on target on the extracted layout. The array
+* is then a smaller share of each node than in the other sections, so BQ2
+* moves only from 623 to 451 MHz over the codes, against 774 to 401 MHz,
+* and it is slow at the low codes that the slow corners pick. v1's units
+* are the larger share of its node, so C1/C2 falls toward code 0 and the
+* ideal Q with it, where the fixed cell poles lift Q most.
+xa1p  v1p  vss c0 c1 c2 c3 vss dg_capbank cu=2.5u cf=1.145u
+xa1n  v1n  vss c0 c1 c2 c3 vss dg_capbank cu=2.5u cf=1.145u
+xa2p  outp vss c0 c1 c2 c3 vss dg_capbank cu=2.6u cf=1.145u
+xa2n  outn vss c0 c1 c2 c3 vss dg_capbank cu=2.6u cf=1.145u
 
 * ----------------------------------------------------------------------------
 * Rail decoupling

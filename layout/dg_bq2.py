@@ -49,7 +49,7 @@ UPPER_ROW = [
     ("res",  "rx",   1, 4.0,    2.1,    "xp",   "xn",  "ref"),
     ("gm",   "g7",   2, "f7p",  "f7n",  "xp",   "xn"),
     ("gm",   "g2",   5, "xn",   "xp",   "v1p",  "v1n"),
-    ("res",  "r1",   1, 2.0,    7.82,   "v1p",  "v1n", "ref"),
+    ("res",  "r1",   1, 2.0,    7.47,   "v1p",  "v1n", "ref"),
     ("cm",   "cm1",  1, "v1p",  "v1n"),
     ("gm",   "g3",   2, "v1n",  "v1p",  "outp", "outn"),
     ("cm",   "cm2",  2, "outp", "outn"),
@@ -58,8 +58,8 @@ UPPER_ROW = [
 
 # Trim arrays above the upper row: node p and n, unit and fixed part
 ARRAYS = [
-    ("v1p",  "v1n",  3.12,  1.93),
-    ("outp", "outn", 3.405, 3.7),
+    ("v1p",  "v1n",  2.5,   1.145),
+    ("outp", "outn", 2.6,   1.145),
 ]
 
 # Units of one array pair, bottom row first: bit and side of each unit, d
@@ -460,6 +460,12 @@ def array_pair(unit, fixed):
     unit_cell = device("cmim", w=unit, l=unit)
     stripe = extent(unit_cell, "TopMetal1")
 
+    # The PCell's own TopMetal1 on a small unit is narrower than TM1.a
+    # allows, so every stripe is drawn at least 1.64 um wide.
+    half = max(stripe.width() / 2, 0.82)
+    left = snap(unit / 2 - half)
+    stripe = db.DBox(left, stripe.bottom, left + 2 * half, stripe.top)
+
     # units and dummies
     for i in range(last_row + 1):
         for j in range(last_column + 1):
@@ -518,22 +524,27 @@ def array_pair(unit, fixed):
     fixed_top = extent(fixed_cell, "TopMetal1")
     fixed_right = NODE_X - 0.85 - 0.21 - PLATE
     vss_x = COLLECTOR_X - 4 * COLLECTOR_STEP
-    assert fixed_right - fixed - PLATE + 0.2 < vss_x < fixed_right + PLATE - 0.2, "vss line misses the fixed part"
     fixed_y = p_y - fixed / 2
     place(cell, fixed_cell, fixed_right - fixed, fixed_y)
     place(cell, fixed_cell, width - fixed_right, fixed_y)
+
+    # A small fixed part's plate stops short of the vss line, so a Metal5
+    # strip carries it there, which keeps the node's own joint short.
+    reach = min(vss_x - PAD, fixed_right - fixed - PLATE)
+    rect(cell, "Metal5", reach, p_y - 0.31, fixed_right, p_y + 0.31)
+    rect(cell, "Metal5", width - reach, p_y - 0.31, width - fixed_right, p_y + 0.31)
     top_via(cell, NODE_X - 0.5, p_y)
     rect(cell, "TopMetal1", fixed_right - fixed + fixed_top.left, p_y - 0.82, NODE_X + 0.32, p_y + 0.82)
     rect(cell, "TopMetal1", n_columns[0] * slot + stripe.left, n_bus - BUS_HEIGHT,
          width - fixed_right + fixed_top.right, n_bus)
-    middle = width - fixed_right + fixed / 2
+    middle = snap(width - fixed_right + fixed / 2)
     rect(cell, "TopMetal1", middle - 0.82, n_bus - BUS_HEIGHT, middle + 0.82, p_y + 0.82)
     for x in (vss_x, width - vss_x):
         via(cell, x, p_y, "Metal3", "Metal5")
 
     # bottom plate tracks of each row: p on Metal4 from below, n on Metal3
     # from above, interleaved so that tracks of one layer are two steps apart
-    step = min(0.8, (unit + 2 * PLATE + 2 * TRACK_Y) / (TRACKS - 1))
+    step = min(0.8, (unit + PLATE - PAD - TRACK_Y - 0.05) / (TRACKS - 1))
     tracks = []
     for r in range(rows):
         p_keys = [key + "p" for key in TRACK_ORDER if key + "p" in grid[r]]
@@ -592,9 +603,11 @@ def array_pair(unit, fixed):
             terminals.append((f"c{bit}", at(gate), stack_y))
             rect(cell, "Metal3", at(vss_x) - LINE_W / 2, tie, at(vss_x) + LINE_W / 2, y - 0.65)
 
+        # A collector is as wide as its via landings, which leave notches
+        # where a track ends close to its switch's drain.
         for key, ys in spans.items():
             x = at(collectors[key])
-            rect(cell, "Metal3", x - LINE_W / 2, min(ys) - 0.15, x + LINE_W / 2, max(ys) + 0.15)
+            rect(cell, "Metal3", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
         terminals.append(("vss", at(vss_x), stack_y))
     return cell, terminals
 
@@ -638,7 +651,7 @@ ARRAY_GAP    = 7.0                  # array origin above the last track
 ARRAY_SPACE  = 2.0                  # between arrays
 DECAP_GAP    = 3.0                  # decoupling beyond the last array
 DROP_W       = 0.2
-LINE_CLEAR   = 0.495                # centre to centre, pads included
+LINE_CLEAR   = 0.5                  # centre to centre, pads included
 LINK_STEP    = 0.05
 
 # First array's left edge, so that both arrays stand over v1's and v2's units
@@ -655,25 +668,26 @@ class Lines:
     def clear(self, net, x, y1, y2, merge=True):
         """Whether a line there keeps clear of the other nets' lines, and
         of its own net's unless it may merge with them."""
-        y1, y2 = min(y1, y2), max(y1, y2)
+        x, y1, y2 = snap(x), min(y1, y2), max(y1, y2)
         for other, ox, oy1, oy2 in self.drawn:
             # short lines are drawn as wide as their pads
             reach = LINE_CLEAR + 0.1 * (oy2 - oy1 < 0.75 or y2 - y1 < 0.75)
-            if abs(ox - x) < reach and y1 < oy2 + 0.6 and oy1 < y2 + 0.6 and (other != net or not merge):
+            if round(abs(ox - x), 3) < reach and y1 < oy2 + 0.6 and oy1 < y2 + 0.6 and (other != net or not merge):
                 return False
         return True
 
     def add(self, net, x, y1, y2, merge=True):
-        """Draw a line and return its x, which moves onto a close line of
-        the same net so that their vias coincide."""
-        x, y1, y2 = snap(x), min(y1, y2), max(y1, y2)
+        """Draw a line from a pin at (x, y1) and return its x, which moves
+        onto a close line of the same net so that their vias coincide."""
+        pin, x, y1, y2 = y1, snap(x), min(y1, y2), max(y1, y2)
         if not self.clear(net, x, y1, y2, merge):
             raise ValueError(f"Metal3 line of {net} at x {x:.2f} runs into another net")
         close = [ox for other, ox, oy1, oy2 in self.drawn
-                 if abs(ox - x) < LINE_CLEAR and y1 < oy2 + 0.6 and oy1 < y2 + 0.6]
+                 if round(abs(ox - x), 3) < LINE_CLEAR and y1 < oy2 + 0.6 and oy1 < y2 + 0.6]
         if close:
-            rect(self.cell, "Metal3", min(x, close[0]) - DROP_W / 2, y2 - 0.1,
-                 max(x, close[0]) + DROP_W / 2, y2 + 0.15)
+            low, high = (y1 - 0.15, y1 + 0.1) if pin == y1 else (y2 - 0.1, y2 + 0.15)
+            rect(self.cell, "Metal3", min(x, close[0]) - DROP_W / 2, low,
+                 max(x, close[0]) + DROP_W / 2, high)
             x = close[0]
         self.drawn.append((net, x, y1, y2))
         # A short line is as wide as its pads, which would leave a notch.
