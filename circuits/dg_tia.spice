@@ -3,8 +3,8 @@
 * ============================================================================
 * One inverter per side on the rail vt. With the mixer model's 1 kohm per
 * half, the transimpedance is 2 RF A/(1+A) Rm/(Rm + RF/(1+A)), which is
-* 0.8 kohm (58 dBohm) for RF near 490 ohm at a loop gain A of 8. The real
-* pole gives back the rest of the channel's 60 dBohm.
+* about 0.77 kohm for RF near 470 ohm at a loop gain A of 8. The real pole
+* gives back the rest of the channel's 60 dBohm.
 
 .subckt dg_tia inp inn outp outn rfp rfn vt vss
 
@@ -20,10 +20,12 @@ xmnn outn inn vss vss sg13_lv_nmos w=115u l=0.18u ng=24 ad=19.6p as=19.6p pd=138
 xmpn outn inn vt  vt  sg13_lv_pmos w=285u l=0.18u ng=24 ad=48.5p as=48.5p pd=342u ps=342u
 
 * feedback
-* 2 um wide, so the contacts add 34 ohm to the 455 ohm of the body.
+* 2 um wide, so the contacts add 34 ohm to the 436 ohm of the body. The
+* chain is centred at 59.8 dBohm at typ, because the cold corners raise
+* every section's gain and rppd is high at slow_cold (61.3 dBohm there).
 * rfp and rfn are joined to the outputs one level up.
-xrfp rfp inp vss rppd w=2u l=3.5u
-xrfn rfn inn vss rppd w=2u l=3.5u
+xrfp rfp inp vss rppd w=2u l=3.35u
+xrfn rfn inn vss rppd w=2u l=3.35u
 
 * wire loads
 cwip inp  vss 10f

@@ -5,7 +5,7 @@ dolmen-gauss design review
 1 Faults found in the plan
 ==========================
 
-The plan was reviewed before any design work, and reviewed again later by reading alone. Each fault below is given with its failing case, its severity, the fix now in the design, and the test or run that covers it. Figures come from the transistor schematic at the typical corner unless a row says otherwise: the bench figures from the sign-off run of 2026-12-20, 18:32 UTC, on commit 7cb8355, and the review figures from `make review` and `make headroom` on the same circuits. Runs at the other corners come with the corner work, and the column "Corners" says which have been run.
+The plan was reviewed before any design work, and reviewed again later by reading alone. Each fault below is given with its failing case, its severity, the fix now in the design, and the test or run that covers it. Figures come from the transistor schematic at the typical corner unless a row says otherwise: the bench figures from the sign-off run of 2026-12-20, 18:32 UTC, on commit 7cb8355, and the review figures from `make review` and `make headroom` on the same circuits. Runs at the other corners come with the corner work, and the column "Corners" says which have been run. These are the first cut's figures; section 3 gives those of the present circuits where a case was run again.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any design work, and reviewed again later by readin
    * - R1
      - The mixer model's 2 kohm across the inputs takes part of the current, so the transimpedance came out near 58.8 dBohm and below 58.5 at fast_cold.
      - high
-     - Transimpedance is the differential output over the current of one source between INP and INN with the mixer model in place, and RF is sized with the model's shunt in the formula. A loop-break run of the TIA alone, outside the project's benches, gave a loop gain of 8.1 at typ (one side with the mixer model); the stab bench will carry it.
+     - Transimpedance is the differential output over the current of one source between INP and INN with the mixer model in place, and RF is sized with the model's shunt in the formula. The stab deck prints the TIA's loop gain with the mixer model: 8.57 to 9.80 over the four corners in the sign-off run of 2026-12-20 23:09 UTC.
      - ac bench, figure rt_db (59.70 dBohm at typ and 58.95 to 61.33 dBohm over the four corners, met). The measurement itself is tested on a passive network of known answer, 2 kohm and 1 pF per side at 10 MHz, to 0.01 dB (tests/test_figures.py).
      - typ; all four in the sign-off run
    * - R2
@@ -57,7 +57,7 @@ The plan was reviewed before any design work, and reviewed again later by readin
      - Excess phase in the thesis topology lifts BQ2's Q and erodes its phase margin.
      - high
      - No gm-resistor mirror nodes; signs by crossed wires; the damping of BQ2 is pre-distorted by one unit.
-     - make review fits f0 and Q of BQ2 alone at codes 0, 7 and 15: f0 of 729, 535 and 408 MHz and Q of 0.785, 0.797 and 0.818, against 538 MHz and 0.94 at the nominal code. BQ1 fits to Q 0.561, 0.573 and 0.585 against 0.60. The pre-distortion over-corrects since the unit moved to L = 0.18 um, which is listed in signoff/pending. The loop bench: pm_deg 60.8 at typ (inner loop 76.4, all feedback 60.8) and 57.0 to 61.0 over the four corners, met.
+     - make review fits f0 and Q of BQ2 alone at codes 0, 7 and 15: f0 of 729, 535 and 408 MHz and Q of 0.785, 0.797 and 0.818, against 538 MHz and 0.94 at the nominal code. BQ1 fits to Q 0.561, 0.573 and 0.585 against 0.60. Those figures are the first cut's, whose BQ2 was a plain biquad (R9). The closed-loop BQ2 is covered by R9, R10 and R15.
      - typ
    * - R8
      - No switch passes 0.60 V at slow_cold.
@@ -83,8 +83,8 @@ The cases below were found by reading the plan and the specification. Each was c
    * - S1
      - BQ2's outer loop senses the same output and drives the same first integrator as its inner loop, so the two feedback cells only add, and BQ2 is a plain biquad with a larger feedback gm.
      - high
-     - None yet. The case holds for the design as built: dg_bq2 has gfi and gfo in parallel from v2 to v1. The loop bench confirms it, because the outer loop's gain with the inner one closed stays below 1 (at most 0.926 at typ), as a parallel path must. A closed loop that is not parallel to the inner one, and a model run showing that its Q moves less than a plain loop's under excess phase, are open items.
-     - still open, listed in signoff/pending
+     - The first cut had gfi and gfo in parallel from v2 to v1. BQ2 is now the closed loop of R9. The numpy run benches/bq2_q.py (in `make review`) states Q against excess phase: with the cell pole at 7.2 GHz and no pre-distortion, 1.315, 1.174 and 1.103 at codes 0, 7 and 15 for the closed loop with X's pole, against 1.192, 1.101 and 1.054 for a plain two-integrator loop with rppd damping, so the outer loop raises Q under excess phase more than a plain loop does, and the damping is pre-distorted for it.
+     - fixed (R9)
    * - S2
      - The injector array followed the filter's code, so one sweep injected 0.16 pC at code 0 and 0.30 pC at code 15, against a fixed charge.
      - high
@@ -96,7 +96,83 @@ The cases below were found by reading the plan and the specification. Each was c
      - The loop bench also breaks every feedback path at once, ahead of every feedback cell, and pm_deg is the smallest of the three.
      - loop bench: pm_deg 60.8 at typ (inner loop 76.4, all feedback 60.8) and 57.0 to 61.0 over the four corners, met
 
-3 Budgets
+3 Second round: the plan against the first cut
+==============================================
+
+The first cut was measured against the plan, and the changed plan (BQ2 as a closed loop with its own summing node, the level plan, the TIA's pole, the trim landing) was reviewed again by hand. Each case below is listed with the test or run that covers it now. The figures come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 30 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+     - State
+   * - R9
+     - BQ2's outer feedback sensed V2 and drove V1, in parallel with the inner feedback, so BQ2 was a plain biquad.
+     - high
+     - dg_bq2 is the closed loop of the architecture's section 4.1: g0 into the summing node X (rppd loads to a trip-point reference), g2 from X to V1, g4 from V2 into V1, g7 from V2 into X, kb = 0.37. g4 and g7 take their inputs from their own ports, joined to V2 at the top level.
+     - The loop bench breaks at g4's ports (inner, with g7 held open), at g7's ports (outer) and at both (all feedback) by double injection: in the sign-off run of 2026-12-20 23:09 UTC, on BQ2's extracted layout, the inner break kept 58.0 to 61.3 degrees, the outer break peaked at -8.4 to -8.9 dB and never crossed, and the all-feedback break gave 51.7 to 54.9 degrees (pm_deg) over the four corners. BQ2 alone on its extracted layout, codes 0 and 15: 50.8 to 54.0 degrees (signoff/bq2.toml, SIGNOFF PASS). benches/bq2.py fits BQ2 alone at codes 0, 7 and 15 (R10).
+     - fixed
+   * - R10
+     - The margin row hid an over-damped pair (Q 0.79 at 57 to 61 degrees).
+     - high
+     - BQ2 alone is held to Q 0.94 within 5 % and to its f0 within 5 % at codes 0, 7 and 15, as rows of the project's configuration (bq2_q, bq2_f0).
+     - benches/bq2.py on the extracted layout in the sign-off run of 2026-12-20 23:09 UTC: Q within 1.9 to 3.9 % of 0.94 (met); f0 14.8 to 21.5 % off at code 0 or 15 (missed, in signoff/pending), because the drawn block leaves room for only a small array. At code 7, typ, BQ2 sits at 533 MHz against 539.5 (run outside sign-off)
+     - Q met, f0 open
+   * - R11
+     - Sections off target (BQ2 632 MHz and Q 0.79, BQ1 515 MHz and Q 0.57, real pole 466 MHz against a TIA pole of 712 MHz), so the trim landed low and the fast transistors with slow passives ran out of codes.
+     - high
+     - Every array's lsb is 4.33 % of its node at code 7 and its fixed part 0.697 of it, each node measured; BQ1 was set by its magnitude fit; the real pole was refitted against the TIA's roll-off; rows hold the -6, -12 and -20 dB ratios, the picked code and the landing at 27 C and 1.20 V.
+     - ac bench in the sign-off run of 2026-12-20 23:09 UTC: f-6/f3 1.373 to 1.416 (met), f-12/f3 1.854 to 1.991 and f-20/f3 2.361 to 2.593 (missed at the slow corners), codes 6, 3, 3 and 10 (met), landing 256.4 to 284.0 MHz (missed). The section fit of benches/review.py at typ, code 7, with BQ2's schematic gave BQ1 389.4 MHz and Q 0.607, the real pole 357.6 MHz, and the three ratios within 0.4 %. The misses come from the drawn BQ2's range (design note on the drawn BQ2 inside the channel)
+     - open
+   * - R12
+     - HD3 of -37.5 to -40.4 dBc at the four corners, from BQ1's input cells at 82 mV a side.
+     - high
+     - Level plan: the TIA makes 0.8 kohm and the real pole gives back a gain of 1.37, so the filter's cell inputs carry about 60 mV a side at 150 mV of output.
+     - hd3 bench in the sign-off run of 2026-12-20 23:09 UTC: -39.8, -39.9, -41.9 and -38.1 dBc at typ, slow_cold, slow_hot and fast_cold (missed). With the first cut's BQ2 the level plan gave -43.7 and -41.9 dBc at typ and fast_cold. The closed loop's HD3 comes from ripple on VF through X's rppd loads (design note on HD3 of the closed-loop biquad)
+     - open
+   * - R13
+     - VF carried up to 8.4 dB more ripple than VDD near 18.6 MHz, and VT sat 45 to 52 mV below VF.
+     - medium
+     - The error amplifiers' output stages are PMOS on VDD, so the Miller capacitor ties the pass gates to VDD above the crossover. VT has its own loop, which holds a slice of the TIA inverter on the filter's trip point.
+     - benches/psr.sp prints the largest ripple of VF and VT over VDD from 1 kHz to 1 GHz (rows vf_supply_rejection and vt_supply_rejection, at most 0 dB): VF -5.8 to -9.0 dB and VT -3.2 to -6.6 dB over the four corners in the sign-off run of 2026-12-20 23:09 UTC (met). The stab deck's replica row: 64.6 to 78.8 degrees (met). A planted fault returns the compensation capacitor to vss and must fail the VF row.
+     - fixed
+   * - R14
+     - A wider TIA lowers its own pole through the gate-drain capacitance across RF.
+     - high
+     - The TIA is 400 um a side (115 um NMOS, 285 um PMOS) with RF near 490 ohm, and the real pole is refitted against its roll-off.
+     - stab bench in the sign-off run of 2026-12-20 23:09 UTC: TIA margin 78.1 to 80.0 degrees (met). The section fit at typ put the TIA's own -3 dB point at 1.18 GHz, and the real pole's refit holds the ratios at typ
+     - fixed
+   * - R15
+     - A fixed damping gave Q 1.04 at code 0 and 0.89 at code 15.
+     - high
+     - BQ2's arrays are tilted (V1's lsb a larger share of its node than V2's), so the ideal Q falls toward code 0, where the fixed cell poles lift it most. A switched part of G1 could only add conductance as the code rises, the wrong direction.
+     - benches/bq2.py in the sign-off run of 2026-12-20 23:09 UTC: Q at codes 0, 7 and 15 within 3.9 % of 0.94 at every corner, on the extracted layout (met)
+     - fixed
+   * - R16
+     - Common-mode cells at X would pull its pole down to 3.8 f0.
+     - medium
+     - X is loaded by an rppd from each side to a reference of self-connected units, with no cell on X. The schematic puts X's pole at 8.4 f0.
+     - On the schematic X's pole is at 8.4 f0 (CX 238 fF against GX of 6.7 mS). The drawn x node adds about 58 fF a side and 4 fF between the sides, which puts the pole near 6.5 f0 by the same arithmetic; the margins and Q of R9 and R15 are taken on that layout, and the noise bench gave 0.53 to 0.70 mV (met)
+     - fixed on the schematic, lower on the layout
+   * - R17
+     - The outer break has no crossover.
+     - medium
+     - A break that never crosses 0 dB prints its peak gain, held to -3 dB or less by the row bq2_outer_loop; pm_deg is the smallest margin of the breaks that cross, and the all-feedback break must cross.
+     - tests/test_loop.py runs the three breaks in ngspice on a linear network of known loop gains, one of which never crosses; tests/test_loops.py checks the double injection against known loops and ngspice's signs. In the sign-off run of 2026-12-20 23:09 UTC the outer break peaked at -8.4 to -8.9 dB (row bq2_outer_loop, met)
+     - fixed
+   * - R18
+     - Output offset of 10.3 mV (sigma) over ten seeds at typ.
+     - medium
+     - Recorded by `make mismatch`, with the bandwidth at the picked code, the transimpedance and BQ2's Q; the specification sets no offset limit.
+     - make mismatch on 2026-12-20 at 23:37 UTC (doc/mismatch.md): output offset -18.3 to +21.9 mV over eight seeds (15.8 mV sample sigma), larger than the first cut's, f3 259.1 to 274.7 MHz at the picked codes, BQ2's Q 0.871 to 0.979 at code 7
+     - recorded
+
+4 Budgets
 =========
 
 The power, noise and trim budgets were recomputed with the plan and showed no fault. The figures measured on the transistors are in the README's results table.

@@ -337,31 +337,8 @@ def shape_error_pct(t, v, t_target, v_target):
 
 
 # -----------------------------------------------------------------------------
-# Pole pair fit
+# Pole fits and shape ratios
 # -----------------------------------------------------------------------------
-
-def fit_biquad(freq, response, f_max):
-    """f0, Q and DC gain of K w0^2 / (s^2 + s w0/Q + w0^2) fitted to a
-    complex response up to f_max. 1/H is a quadratic in s, so the fit is
-    linear: the real part of 1/H is c - a w^2 and the imaginary part b w."""
-    freq, response = _sweep(freq, response)
-    if not np.iscomplexobj(response):
-        raise ValueError("the pole pair fit needs a complex response")
-    band = freq <= f_max
-    if np.count_nonzero(band) < 5:
-        raise ValueError(f"fewer than 5 points below {f_max:g} Hz")
-    # frequency in units of f_max keeps the least-squares columns comparable
-    scale = 2 * np.pi * f_max
-    x = 2 * np.pi * freq[band] / scale
-    inverse = 1 / response[band]
-    (c, a), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(x), -x ** 2]),
-                                 inverse.real, rcond=None)
-    b = float(np.sum(inverse.imag * x) / np.sum(x ** 2))
-    if a <= 0 or b <= 0 or c <= 0:
-        raise ValueError("the response is not a low-pass pole pair")
-    x0 = math.sqrt(c / a)
-    return x0 * scale / (2 * np.pi), c / (b * x0), 1 / c
-
 
 def fit_real_pole(freq, response, f_max):
     """Pole frequency and DC gain of K/(1 + s/wp) fitted to a complex

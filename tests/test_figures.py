@@ -359,56 +359,6 @@ def test_shape_rejects_pulse_outside_search(pulse):
 
 
 # -----------------------------------------------------------------------------
-# fit_biquad
-# -----------------------------------------------------------------------------
-
-def pole_pair(freq, f0, q, gain):
-    s = 2j * np.pi * freq
-    w0 = 2 * np.pi * f0
-    return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
-
-
-def test_fit_biquad_known_pair():
-    freq = np.logspace(6, 10, 400)
-    f0, q, gain = figures.fit_biquad(freq, pole_pair(freq, 538.2e6, 0.94, 0.9), 1.1e9)
-    assert f0 == pytest.approx(538.2e6, rel=1e-6)
-    assert q == pytest.approx(0.94, rel=1e-6)
-    assert gain == pytest.approx(0.9, rel=1e-6)
-
-
-def test_fit_biquad_tells_q_apart_both_ways():
-    freq = np.logspace(6, 10, 400)
-    low = figures.fit_biquad(freq, pole_pair(freq, 389e6, 0.60, 1.0), 1e9)[1]
-    high = figures.fit_biquad(freq, pole_pair(freq, 389e6, 1.20, 1.0), 1e9)[1]
-    assert low == pytest.approx(0.60, rel=1e-6)
-    assert high == pytest.approx(1.20, rel=1e-6)
-
-
-def test_fit_biquad_not_fooled_by_doubled_frequency():
-    freq = np.logspace(6, 10, 400)
-    f0, _, _ = figures.fit_biquad(freq, pole_pair(freq, 2 * 538.2e6, 0.94, 1.0), 2e9)
-    assert f0 == pytest.approx(2 * 538.2e6, rel=1e-6)
-
-
-def test_fit_biquad_rejects_inverted_response():
-    freq = np.logspace(6, 10, 400)
-    with pytest.raises(ValueError):
-        figures.fit_biquad(freq, -pole_pair(freq, 538.2e6, 0.94, 1.0), 1.1e9)
-
-
-def test_fit_biquad_rejects_magnitude_only():
-    freq = np.logspace(6, 10, 400)
-    with pytest.raises(ValueError):
-        figures.fit_biquad(freq, np.abs(pole_pair(freq, 538.2e6, 0.94, 1.0)), 1.1e9)
-
-
-def test_fit_biquad_rejects_too_few_points():
-    freq = np.logspace(6, 10, 400)
-    with pytest.raises(ValueError):
-        figures.fit_biquad(freq, pole_pair(freq, 538.2e6, 0.94, 1.0), 1.05e6)
-
-
-# -----------------------------------------------------------------------------
 # fundamental_peak and crosses_unity
 # -----------------------------------------------------------------------------
 

@@ -20,11 +20,24 @@ The signal path and the test mode are shown below.
  dg_seq (SystemVerilog): CODE, ICODE, FIRE, STROBE, DONE <-- CLK RST_N TEST START CODE_IN
 ```
 
-The cross (x) marks crossed differential wires, which make the channel non-inverting.
+The cross (x) marks crossed differential wires, which make the channel non-inverting. BQ2 sums its input (g0) and its output (g7) into its own node X, loaded by rppd resistors to a trip-point reference, and its first integrator V1 takes X through g2 and the output through g4, so the outer loop wraps the inner one. The gain is split by the level plan: the TIA makes 0.8 kohm, BQ2 and BQ1 have unity gain and the real pole gives back 1.37, so every cell input in the filter carries about 60 mV a side at 150 mV of output. VT is regulated on its own loop at the TIA's operating point, and both rail regulators are compensated toward VDD, so VF and VT carry less ripple than the supply.
+
+The block sizes are listed below.
+
+| Block | Transconductors | Node capacitance at code 7 | Target at code 7 |
+|---|---|---|---|
+| TIA | 115 um NMOS and 285 um PMOS a side, RF near 490 ohm | | 0.8 kohm, loop gain near 8.8 |
+| BQ2 | g0 15, g7 4, g2 10, g4 4, g3 4 units; GX and G1 rppd | drawn, see below | 538.2 MHz, Q 0.94 |
+| BQ1 | gin 4, g21 4, gfb 4, gd 6 units | about 430 fF a side | 389.2 MHz, Q 0.60 |
+| RPOLE | gin 6, gl 4 units | about 445 fF a side, 150 fF of it the load | 356 MHz, refitted against the TIA's roll-off |
+
+BQ2 is drawn by one klayout.db script (layout/dg_bq2.py, `make layout`), with common-centroid unit capacitors and dummy rings in its arrays and mirrored differential halves. Its area is 16,889 um2 (signoff's dg_bq2.area_um2 in the run of section 2.2).
+
+![BQ2 layout](doc/plots/bq2_layout.png)
 
 ## 2 Results
 
-Every figure below comes from the transistor schematic with junction areas and estimated wire loads, not from an extracted layout (no block is drawn yet) and not from the model (which is not built yet). Each row was taken after the trim that the tester procedure chose at 27 C and 1.20 V. The run that made the figures is named in section 2.2.
+Every figure below comes from the transistors, with BQ2 from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads, not from the model (which is not built yet). Each row was taken after the trim that the tester procedure chose at 27 C and 1.20 V. The run that made the figures is named in section 2.2.
 
 ### 2.1 Specification rows
 
@@ -32,30 +45,50 @@ The table lists every row of the specification's limits with its figure at each 
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.70 | 61.33 | 60.42 | 58.95 | met |
-| -3 dB bandwidth (MHz) | 230 to 270 | 233.9 | 238.3 | 230.1 | 236.0 | met |
-| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -39.05 | -38.87 | -40.43 | -37.48 | missed, pending |
-| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.559 | 0.556 | 0.638 | 0.489 | met |
-| closed-loop biquad phase margin (deg) | at least 50 | 60.8 | 57.0 | 60.4 | 61.0 | met |
-| supply power (mW) | at most 12 | 3.28 | | | | met (typ only) |
-| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 92.6 to 108.1 | | | | met |
-| test-mode peak time, smallest step (ps) | at least 1 | 26.5 | 32.2 | 32.2 | 20.5 | met |
-| pulse shape error, typ row (%) | at most 3 | 2.52 | | | | met |
-| pulse shape error, every corner (%) | at most 3 | 2.52 | 2.71 | 2.42 | 2.43 | met |
-| trim code picked by the tester | | 3 | 1 | 1 | 6 | |
+| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.81 | 61.31 | | 59.21 | met after the RF change, see 2.2 |
+| -3 dB bandwidth (MHz) | 230 to 270 | 266.6 | 290.1 | 274.2 | 261.6 | missed at the slow corners, pending |
+| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -39.81 | -39.94 | -41.88 | -38.11 | missed, pending |
+| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.607 | 0.616 | 0.704 | 0.527 | met |
+| closed-loop biquad phase margin in the channel (deg) | at least 50 | 54.4 | 51.7 | 54.9 | 53.8 | met |
+| closed-loop biquad alone, extracted layout, codes 0 and 15 (deg) | at least 50 | 53.3 | 50.8 | 54.0 | 52.6 | met (signoff/bq2.toml) |
+| supply power (mW) | at most 12 | 4.53 | | | | met (typ only) |
+| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 99.6 to 121.6 | | | | missed, pending |
+| test-mode peak time, smallest step (ps) | at least 1 | 22.7 | 28.5 | 28.5 | 18.5 | met |
+| pulse shape error, typ row (%) | at most 3 | 2.24 | | | | met |
+| pulse shape error, every corner (%) | at most 3 | 2.24 | 4.28 | 2.71 | 1.92 | missed at slow_cold, pending |
+| TIA loop phase margin (deg) | at least 45 | 79.8 | 78.1 | 80.0 | 79.6 | met |
+| BQ1 loop phase margin (deg) | at least 45 | 72.1 | 68.9 | 72.0 | 72.2 | met |
+| common-mode loop phase margin (deg) | at least 45 | 80.4 | 77.9 | 80.8 | 79.6 | met |
+| rail regulator loop phase margin (deg) | at least 45 | 69.6 | 78.8 | 75.4 | 64.6 | met |
+| start-up (us) | at most 2 | 1.05 | 1.48 | 1.23 | 0.94 | met |
 | dynamic range, model (dB, stretch) | at least 46 | | | | | model not built |
 | model against transistors, bandwidth (%) | at most 5 | | | | | model not built, pending |
-| TIA, biquad, common-mode and replica phase margins (deg) | at least 45 | | | | | stab bench not built, pending |
-| start-up (us) | at most 2 | | | | | startup bench not built, pending |
 | logic bench, route, setup and hold | | | | | | logic bench and flow not built, pending |
+
+The project's own rows are listed below.
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
+|---|---|---|---|---|---|---|
+| f-6/f3 | 1.369 to 1.453 | 1.406 | 1.373 | 1.387 | 1.416 | met |
+| f-12/f3 | 1.931 to 2.051 | 1.954 | 1.854 | 1.896 | 1.991 | missed at the slow corners, pending |
+| f-20/f3 | 2.528 to 2.684 | 2.530 | 2.361 | 2.435 | 2.593 | missed at the slow corners, pending |
+| trim code picked | 2 to 13 (6 to 9 at typ) | 6 | 3 | 3 | 10 | met |
+| bandwidth at 27 C and 1.20 V after the trim (MHz) | 242.5 to 257.5 | 266.6 | 284.0 | 284.0 | 256.4 | missed, pending |
+| VF ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -8.95 | -5.80 | -8.50 | -8.80 | met |
+| VT ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -6.58 | -3.23 | -6.19 | -6.51 | met |
+| BQ2 alone, Q error at codes 0, 7, 15 (%) | at most 5 | 2.05 | 3.89 | 2.89 | 1.86 | met |
+| BQ2 alone, f0 error at codes 0, 7, 15 (%) | at most 5 | 17.8 | 16.0 | 14.8 | 21.5 | missed, pending |
+| BQ2 outer loop, peak gain (dB) | at most -3 | -8.70 | -8.36 | -8.92 | -8.47 | met |
 
 Power is taken from the supply current of the pulse transient at 1.20 V and excludes the sequencer's own supply. Noise is an estimate from .noise with the injector idle.
 
+The misses have one cause. BQ2 was sized on its schematic, and its drawn layout adds wiring and, for every switched-off bit, the bottom plate's capacitance, which leaves room for only a small array. BQ2 then moves from 623 to 451 MHz over the codes against 774 to 401 MHz for the other sections, so the slow corners, which pick low codes, see BQ2 slow and the tester lands the filter too fast. The drawn BQ2 must be re-sized at a higher impedance level and redrawn. HD3 has a cause of its own, ripple on VF at twice the signal frequency through BQ2's rppd loads on X. Both are described, with the attempts made, in doc/notes (the drawn BQ2 inside the channel, BQ2's trim range on the layout, HD3 of the closed-loop biquad).
+
 ### 2.2 Runs
 
-The figures of section 2.1 come from one run of `signoff run signoff/channel.toml` on 2026-12-20 from 18:32 to 18:47 UTC, on the circuits and benches of commit 7cb8355. It ended SIGNOFF FAIL only because the pending row of the test-mode amplitude, which it met, was still listed; with that row removed every failure is on the list. Every row is from the transistor schematic. The rows that failed stand in signoff/pending with their reasons, together with the parts that are not built yet.
+The figures of section 2.1 come from one run of `signoff run signoff/channel.toml -j 5` on 2026-12-20 from 23:09 to 23:47 UTC, on the circuits of commit 194ab5d, and one run of `signoff run signoff/bq2.toml` at the same time, which ended SIGNOFF PASS. The channel run ended SIGNOFF FAIL only because the pending list was not yet brought up to date; every row that failed in it is in signoff/pending now. After that run the TIA's feedback rppd was shortened by 4 % to centre the transimpedance, which had reached 61.69 dBohm at slow_cold, and the ac bench outside sign-off (`DG_EXTRACTED=build/pex python3 benches/ac.py --corner C --code N` at the codes the run had picked) then gave the transimpedance figures in the table. The slow_hot transimpedance was not re-run (60.76 dBohm before the change), nor the test-mode amplitude, which scales with RF and so falls by about 4 %.
 
-The design-review runs and the figures in doc/design_review.rst come from `make review` and `make headroom` on the same circuits. The curves below come from `make plots`, which runs the pulse and ac benches at typ.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots`, which runs the pulse and ac benches at typ on the first cut; they have not been made again for these circuits.
 
 ![Pulse response at typ](doc/plots/pulse_typ.png)
 
@@ -63,7 +96,9 @@ The design-review runs and the figures in doc/design_review.rst come from `make 
 
 ## 3 Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/channel.toml` runs every bench at every corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the state of this first cut.
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which the project needs and does not contain. `signoff run signoff/channel.toml` runs every bench at every corner on the transistors, with BQ2 from its extracted layout, and holds each figure to the specification's limits and to the project's own rows. `signoff run signoff/bq2.toml` checks the drawn BQ2 (DRC, LVS, extraction, its planted layout fault) and its closed-loop margin alone. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the state of this design.
+
+BQ2's extracted netlist is Magic's extraction through `signoff extract`, with its couplings under 1 fF that touch an internal net of a unit lumped to ground (layout/lump_pex.py). Each net keeps its whole capacitance, and every coupling between named nets stays. On an earlier drawing of the block, one ac run of the channel at typ with the lumped netlist moved BQ2's f0 by 0.4 % against Magic's netlist and ran 3.6 times faster, and one test-mode sweep took 12 minutes of CPU on Magic's netlist against two on the lumped one.
 
 ## 4 Use
 
@@ -74,36 +109,40 @@ Two commands do all the set-up on a fresh machine that has the tools of section 
 | `make` | builds the sequencer, runs the pulse bench at the typical corner (test-mode trim first), and prints its results table |
 | `make check` | builds, runs the tests (`python3 -m pytest -q tests`) and then `signoff run` on each configuration in signoff/ |
 | `make headroom` | the unit transconductor swept in L at the cold corners, the sizing run of the design review |
-| `make review` | the design-review runs outside sign-off (charge linearity, firing delay, BQ2 and BQ1 alone, HD3 by section) |
+| `make review` | the design-review runs outside sign-off (charge linearity, firing delay, each section's fit inside the channel, HD3 by section, BQ2's Q under excess phase) |
+| `make crossings` | the trim, the ac, pulse and hd3 benches and the stab and startup decks at the crossed corners, written to doc/crossings.md |
+| `make mismatch` | eight mismatch seeds at typ, written to doc/mismatch.md |
+| `make layout`, `make pex` | BQ2's layout into build/layout, its extraction into build/pex |
 | `make CORNER=slow_cold pulse` | the main job at another corner |
 
-Each bench can also be run alone, for example `python3 benches/ac.py --corner fast_cold`.
+Each bench can also be run alone, for example `DG_EXTRACTED=build/pex python3 benches/ac.py --corner fast_cold` after `make pex`. Without DG_EXTRACTED a bench outside sign-off takes BQ2's schematic, which holds no wiring, because the block is drawn.
 
 ## 5 Run times
 
-The times below were measured on this machine (8 cores) on the circuits of commit 7cb8355, the sweep alone on those of commit 3b87939, whose TIA and filter are the same. They are over the budgets of the test mode and of a bench run, which stand as open items in signoff/pending.
+The times below were measured on this machine (8 cores) on the present circuits, with BQ2's extracted layout. The sweep and the bench runs are over their budgets, which stand as open items in signoff/pending.
 
 | Run | Measured | Budget |
 |---|---|---|
-| one test-mode sweep of 16 codes (280 ns transient) | 84 s of CPU, measured while the sign-off run loaded all 8 cores | 40 s |
-| one bench run with its trim (one to five sweeps) and its measurement | about 2 to 7 minutes | 90 s |
-| whole `signoff run signoff/channel.toml`, 32 runs on 8 cores | 15.1 minutes | 30 minutes |
-| `python3 -m pytest -q tests`, 157 tests | 15 to 20 s | |
-| `.ci/run` on a clean clone (installs, tests and the whole sign-off) | 15.3 minutes | 120 minutes |
+| one test-mode sweep of 16 codes (280 ns transient) | 84 to 96 s of CPU at typ, in runs outside sign-off | 40 s |
+| one bench run with its trim (one to five sweeps) and its measurement | about 2 to 8 minutes | 90 s |
+| whole `signoff run signoff/channel.toml -j 5`, beside four jobs of `make crossings` and `make mismatch` | 38 minutes | 30 minutes |
+| whole `signoff run signoff/bq2.toml` | 3.3 minutes | |
+| `python3 -m pytest -q tests`, 235 tests | about 25 s | |
 
 ## 6 Tools and packages
 
-The benches need ngspice 45 with the OSDI models of the kit, Icarus Verilog for the sequencer in d_cosim, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy. The tests use pytest. `make` installs the Python packages of requirements.txt.
+The benches need ngspice 45 with the OSDI models of the kit, Icarus Verilog for the sequencer in d_cosim, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy. The layout needs KLayout with the kit's PCells, and its checks and extraction come from `signoff` (KLayout's DRC deck, Magic and Netgen). The tests use pytest. `make` installs the Python packages of requirements.txt.
 
 ## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
+| layout/ | the klayout.db script of BQ2 and the lumping of its extraction |
 | rtl/ | the sequencer and code registers in SystemVerilog |
 | benches/ | ngspice benches and the drivers that trim and measure |
 | measure/ | figures from simulation output and the ideal fifth-order target |
 | tester/ | the tester procedure, which ships with the channel |
-| tests/ | tests of the measurements, the tester and the co-simulation; own inputs in tests/cases/ |
+| tests/ | tests of the measurements, the tester and the co-simulation; own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the crossed-corner and mismatch records, and the notes on design failures |
