@@ -99,7 +99,7 @@ The cases below were found by reading the plan and the specification. Each was c
 3 Second round: the plan against the first cut
 ==============================================
 
-The first cut was measured against the plan, and the changed plan (BQ2 as a closed loop with its own summing node, the level plan, the TIA's pole, the trim landing) was reviewed again by hand. Each case below is listed with the test or run that covers it now. The figures come from the runs named in the last column.
+R9 to R13 come from measurements of the first cut against the plan, and R14 to R18 from the second review of the changed plan (BQ2 as a closed loop with its own summing node, the level plan, the TIA's pole, the trim landing). Each case below is listed with the test or run that covers it now. The figures come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1

@@ -88,7 +88,7 @@ The misses have one cause. BQ2 was sized on its schematic, and its drawn layout 
 
 The figures of section 2.1 come from one run of `signoff run signoff/channel.toml -j 5` on 2026-12-20 from 23:09 to 23:47 UTC, on the circuits of commit 194ab5d, and one run of `signoff run signoff/bq2.toml` at the same time, which ended SIGNOFF PASS. The channel run ended SIGNOFF FAIL only because the pending list was not yet brought up to date; every row that failed in it is in signoff/pending now. After that run the TIA's feedback rppd was shortened by 4 % to centre the transimpedance, which had reached 61.69 dBohm at slow_cold, and the ac bench outside sign-off (`DG_EXTRACTED=build/pex python3 benches/ac.py --corner C --code N` at the codes the run had picked) then gave the transimpedance figures in the table. The slow_hot transimpedance was not re-run (60.76 dBohm before the change), nor the test-mode amplitude, which scales with RF and so falls by about 4 %.
 
-`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots`, which runs the pulse and ac benches at typ on the first cut; they have not been made again for these circuits.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10 and every loop margin and start-up time holds; the bandwidth, HD3 and test-mode amplitude miss at several of them for the two causes above, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -18.3 to +21.9 mV (15.8 mV sample sigma). The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 00:10 UTC, which ran the pulse and ac benches at typ with the trim on the circuits of commit 4bd3b66 and BQ2's extracted layout.
 
 ![Pulse response at typ](doc/plots/pulse_typ.png)
 
