@@ -45,20 +45,20 @@ The table lists every row of the specification's limits with its figure at each 
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.81 | 61.31 | | 59.21 | met after the RF change, see 2.2 |
-| -3 dB bandwidth (MHz) | 230 to 270 | 266.6 | 290.1 | 274.2 | 261.6 | missed at the slow corners, pending |
-| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -39.81 | -39.94 | -41.88 | -38.11 | missed, pending |
-| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.607 | 0.616 | 0.704 | 0.527 | met |
+| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.81 | 61.31 | 60.37 | 59.21 | met |
+| -3 dB bandwidth (MHz) | 230 to 270 | 267.1 | 290.7 | 274.8 | 262.0 | missed at the slow corners, pending |
+| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -39.83 | -39.98 | -41.90 | -38.13 | missed, pending |
+| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.607 | 0.615 | 0.703 | 0.527 | met |
 | closed-loop biquad phase margin in the channel (deg) | at least 50 | 54.4 | 51.7 | 54.9 | 53.8 | met |
 | closed-loop biquad alone, extracted layout, codes 0 and 15 (deg) | at least 50 | 53.3 | 50.8 | 54.0 | 52.6 | met (signoff/bq2.toml) |
 | supply power (mW) | at most 12 | 4.53 | | | | met (typ only) |
-| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 99.6 to 121.6 | | | | missed, pending |
-| test-mode peak time, smallest step (ps) | at least 1 | 22.7 | 28.5 | 28.5 | 18.5 | met |
-| pulse shape error, typ row (%) | at most 3 | 2.24 | | | | met |
-| pulse shape error, every corner (%) | at most 3 | 2.24 | 4.28 | 2.71 | 1.92 | missed at slow_cold, pending |
-| TIA loop phase margin (deg) | at least 45 | 79.8 | 78.1 | 80.0 | 79.6 | met |
+| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 95.4 to 116.6 | | | | missed, pending |
+| test-mode peak time, smallest step (ps) | at least 1 | 22.4 | 28.3 | 28.3 | 18.0 | met |
+| pulse shape error, typ row (%) | at most 3 | 2.31 | | | | met |
+| pulse shape error, every corner (%) | at most 3 | 2.31 | 4.36 | 2.78 | 1.99 | missed at slow_cold, pending |
+| TIA loop phase margin (deg) | at least 45 | 79.6 | 77.9 | 79.8 | 79.4 | met |
 | BQ1 loop phase margin (deg) | at least 45 | 72.1 | 68.9 | 72.0 | 72.2 | met |
-| common-mode loop phase margin (deg) | at least 45 | 80.4 | 77.9 | 80.8 | 79.6 | met |
+| common-mode loop phase margin (deg) | at least 45 | 80.3 | 77.9 | 80.7 | 79.6 | met |
 | rail regulator loop phase margin (deg) | at least 45 | 69.6 | 78.8 | 75.4 | 64.6 | met |
 | start-up (us) | at most 2 | 1.05 | 1.48 | 1.23 | 0.94 | met |
 | dynamic range, model (dB, stretch) | at least 46 | | | | | model not built |
@@ -69,13 +69,13 @@ The project's own rows are listed below.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|
-| f-6/f3 | 1.369 to 1.453 | 1.406 | 1.373 | 1.387 | 1.416 | met |
-| f-12/f3 | 1.931 to 2.051 | 1.954 | 1.854 | 1.896 | 1.991 | missed at the slow corners, pending |
-| f-20/f3 | 2.528 to 2.684 | 2.530 | 2.361 | 2.435 | 2.593 | missed at the slow corners, pending |
+| f-6/f3 | 1.369 to 1.453 | 1.405 | 1.373 | 1.387 | 1.415 | met |
+| f-12/f3 | 1.931 to 2.051 | 1.953 | 1.853 | 1.895 | 1.991 | missed at the slow corners, pending |
+| f-20/f3 | 2.528 to 2.684 | 2.529 | 2.361 | 2.434 | 2.592 | missed at the slow corners, pending |
 | trim code picked | 2 to 13 (6 to 9 at typ) | 6 | 3 | 3 | 10 | met |
-| bandwidth at 27 C and 1.20 V after the trim (MHz) | 242.5 to 257.5 | 266.6 | 284.0 | 284.0 | 256.4 | missed, pending |
+| bandwidth at 27 C and 1.20 V after the trim (MHz) | 242.5 to 257.5 | 267.1 | 284.6 | 284.6 | 256.8 | missed, pending |
 | VF ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -8.95 | -5.80 | -8.50 | -8.80 | met |
-| VT ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -6.58 | -3.23 | -6.19 | -6.51 | met |
+| VT ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -6.58 | -3.23 | -6.18 | -6.51 | met |
 | BQ2 alone, Q error at codes 0, 7, 15 (%) | at most 5 | 2.05 | 3.89 | 2.89 | 1.86 | met |
 | BQ2 alone, f0 error at codes 0, 7, 15 (%) | at most 5 | 17.8 | 16.0 | 14.8 | 21.5 | missed, pending |
 | BQ2 outer loop, peak gain (dB) | at most -3 | -8.70 | -8.36 | -8.92 | -8.47 | met |
@@ -86,7 +86,7 @@ The misses have one cause. BQ2 was sized on its schematic, and its drawn layout 
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from one run of `signoff run signoff/channel.toml -j 5` on 2026-12-20 from 23:09 to 23:47 UTC, on the circuits of commit 194ab5d, and one run of `signoff run signoff/bq2.toml` at the same time, which ended SIGNOFF PASS. The channel run ended SIGNOFF FAIL only because the pending list was not yet brought up to date; every row that failed in it is in signoff/pending now. After that run the TIA's feedback rppd was shortened by 4 % to centre the transimpedance, which had reached 61.69 dBohm at slow_cold, and the ac bench outside sign-off (`DG_EXTRACTED=build/pex python3 benches/ac.py --corner C --code N` at the codes the run had picked) then gave the transimpedance figures in the table. The slow_hot transimpedance was not re-run (60.76 dBohm before the change), nor the test-mode amplitude, which scales with RF and so falls by about 4 %.
+The figures of section 2.1 come from the sign-off in one run of `.ci/run` on a clean clone of commit 4bd3b66, with a copy of shared/ beside it, on 2026-12-20 from 23:56 to 2026-12-21 00:33 UTC: `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every row that failed listed in signoff/pending. The same run made the pulse bench's table at typ and passed 235 tests. An earlier run of both configurations (2026-12-20 23:09 to 23:47 UTC, commit 194ab5d, before the TIA's feedback rppd was shortened by 4 % to centre the transimpedance) gave the same figures but for the transimpedance (61.69 dBohm at slow_cold), the test-mode amplitude (99.6 to 121.6 mV) and the shape error (4.28 % at slow_cold).
 
 `make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10 and every loop margin and start-up time holds; the bandwidth, HD3 and test-mode amplitude miss at several of them for the two causes above, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -18.3 to +21.9 mV (15.8 mV sample sigma). The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 00:10 UTC, which ran the pulse and ac benches at typ with the trim on the circuits of commit 4bd3b66 and BQ2's extracted layout.
 
@@ -125,8 +125,9 @@ The times below were measured on this machine (8 cores) on the present circuits,
 |---|---|---|
 | one test-mode sweep of 16 codes (280 ns transient) | 84 to 96 s of CPU at typ, in runs outside sign-off | 40 s |
 | one bench run with its trim (one to five sweeps) and its measurement | about 2 to 8 minutes | 90 s |
-| whole `signoff run signoff/channel.toml -j 5`, beside four jobs of `make crossings` and `make mismatch` | 38 minutes | 30 minutes |
-| whole `signoff run signoff/bq2.toml` | 3.3 minutes | |
+| whole `signoff run signoff/channel.toml` in .ci/run, 8 cores, its first quarter beside two jobs of `make crossings` | 27.6 minutes | 30 minutes |
+| whole `signoff run signoff/bq2.toml` in .ci/run | 1.6 minutes | |
+| `.ci/run` on a clean clone (installs, the main job, tests and both sign-off runs) | 33.9 minutes | 30 minutes, and 120 minutes for CI |
 | `python3 -m pytest -q tests`, 235 tests | about 25 s | |
 
 ## 6 Tools and packages
