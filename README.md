@@ -86,7 +86,7 @@ The misses have one cause. BQ2 was sized on its schematic, and its drawn layout 
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from the sign-off in one run of `.ci/run` on a clean clone of commit 4bd3b66, with a copy of shared/ beside it, on 2026-12-20 from 23:56 to 2026-12-21 00:33 UTC: `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every row that failed listed in signoff/pending. The same run made the pulse bench's table at typ and passed 235 tests. An earlier run of both configurations (2026-12-20 23:09 to 23:47 UTC, commit 194ab5d, before the TIA's feedback rppd was shortened by 4 % to centre the transimpedance) gave the same figures but for the transimpedance (61.69 dBohm at slow_cold), the test-mode amplitude (99.6 to 121.6 mV) and the shape error (4.28 % at slow_cold).
+The figures of section 2.1 come from the sign-off in one run of `.ci/run` on a clean clone of commit 4bd3b66, with a copy of shared/ beside it, on 2026-12-20 from 23:56 to 2026-12-21 00:33 UTC: `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every row that failed listed in signoff/pending. The same run made the pulse bench's table at typ and passed 235 tests. An earlier run of both configurations (2026-12-20 23:09 to 23:47 UTC, commit 194ab5d, before the TIA's feedback rppd was shortened by 4 % to centre the transimpedance) gave nearly the same figures; those that the change moved were the transimpedance (61.69 dBohm at slow_cold before it), the test-mode amplitude (99.6 to 121.6 mV) and the shape error (2.24 % at typ and 4.28 % at slow_cold).
 
 `make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10 and every loop margin and start-up time holds; the bandwidth, HD3 and test-mode amplitude miss at several of them for the two causes above, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -18.3 to +21.9 mV (15.8 mV sample sigma). The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 00:10 UTC, which ran the pulse and ac benches at typ with the trim on the circuits of commit 4bd3b66 and BQ2's extracted layout.
 
