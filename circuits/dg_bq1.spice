@@ -4,8 +4,9 @@
 *   C1 dv1/dt = gin vin - gd v1 - gfb v2
 *   C2 dv2/dt = g21 v1
 * G = 4 units gives 389 MHz on about 430 fF per side at code 7. Q is
-* G/gd sqrt(C1/C2): gd = 7 units and C1 6.6 % over C2 make 0.60 with the
-* cells' excess phase.
+* G/gd sqrt(C1/C2): gd = 6 units, the cells' output conductance and C1
+* about 10 % over C2 make 0.60 with the cells' excess phase, set by the
+* pair's magnitude fit inside the channel (389.4 MHz, Q 0.607 at typ).
 
 .subckt dg_bq1 inp inn outp outn fbp fbn c0 c1 c2 c3 vf vss
 

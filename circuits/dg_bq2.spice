@@ -6,9 +6,9 @@
 *   C2 dv2/dt = g3 v1
 * The inner loop v1 -> v2 -> g4 has wA = 4 units over sqrt(C1 C2); the outer
 * loop through g7, x and g2 has kb = g2 g7/(GX g4) = 0.37 and lifts the pair
-* to wA sqrt(1 + kb). With sqrt(C1 C2) near 332 fF at code 7 that is
-* 561 MHz, which the cells' excess phase brings down to 538 MHz. g0/g7 =
-* 15/4 and kb set the DC gain to 1. g4 and g7 take their inputs from f4 and
+* to wA sqrt(1 + kb). The arrays put the pair at code 7 on target with the
+* drawn layout's wiring (542 MHz and Q 0.92 at typ on the extracted block).
+* g0/g7 = 15/4 and kb set the DC gain to 1. g4 and g7 take their inputs from f4 and
 * f7, which the level above joins to v2.
 
 .subckt dg_bq2 inp inn outp outn f4p f4n f7p f7n c0 c1 c2 c3 vf vss
@@ -19,7 +19,8 @@
 * x is budgeted first: g2's gates (110 fF), the drains of g0 and g7
 * (120 fF) and the route make CX 238 fF. GX of 6.7 mS puts its pole at
 * 4.5 GHz (8.4 f0), and g0 follows from GX for a DC gain of 1. x carries
-* 0.4 of v2.
+* 0.4 of v2. The drawn x adds about 58 fF a side of wiring, which puts the
+* pole near 6.5 f0; G1 takes the Q that this adds back.
 
 * input g0, 15 units, crossed
 xg0a  inn inp xp xn vf vss dg_gm
@@ -124,7 +125,7 @@ xcm2d outp outn vf vss dg_cm
 * fixed parts are the smallest MIM that the rules allow and the units
 * (9.4 and 10.1 fF) put code 7 on target on the extracted layout. The array
 * is then a smaller share of each node than in the other sections, so BQ2
-* moves only from 623 to 451 MHz over the codes, against 774 to 401 MHz,
+* moves only from 636 to 455 MHz over the codes, against 774 to 401 MHz,
 * and it is slow at the low codes that the slow corners pick. v1's units
 * are the larger share of its node, so C1/C2 falls toward code 0 and the
 * ideal Q with it, where the fixed cell poles lift Q most.

@@ -33,7 +33,7 @@ xrin swn bpn vss rppd w=1u l=4.47u
 
 * arrays
 * lsb 35 fF on a fixed part of 16.1 lsb, the filter's ratios; 0.81 pF
-* at code 7 gives the 100 mV pulse
+* at code 7 is sized for the 100 mV pulse on a filter that lands on target
 xap inp bpp i0 i1 i2 i3 vss dg_capbank cu=4.85u cf=19.45u wsu=2u
 xan inn bpn i0 i1 i2 i3 vss dg_capbank cu=4.85u cf=19.45u wsu=2u
 

@@ -126,7 +126,7 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
    * - R11
      - Sections off target (BQ2 632 MHz and Q 0.79, BQ1 515 MHz and Q 0.57, real pole 466 MHz against a TIA pole of 712 MHz), so the trim landed low and the fast transistors with slow passives ran out of codes.
      - high
-     - Every array's lsb is 4.33 % of its node at code 7 and its fixed part 0.697 of it, each node measured; BQ1 was set by its magnitude fit; the real pole was refitted against the TIA's roll-off; rows hold the -6, -12 and -20 dB ratios, the picked code and the landing at 27 C and 1.20 V.
+     - Every array's lsb is 4.33 % of its node at code 7 and its fixed part 0.697 of it, each node measured; BQ1 was set by its magnitude fit; the real pole was refitted to 356 MHz against the TIA's roll-off and against the faster stopband fall that the cells' own poles give BQ1 and the real pole (with those two sections at their ideal responses and the TIA as measured, the refit alone is 394 MHz); rows hold the -6, -12 and -20 dB ratios, the picked code and the landing at 27 C and 1.20 V.
      - ac bench in the sign-off run of 2026-12-20 23:09 UTC: f-6/f3 1.373 to 1.416 (met), f-12/f3 1.854 to 1.991 and f-20/f3 2.361 to 2.593 (missed at the slow corners), codes 6, 3, 3 and 10 (met), landing 256.4 to 284.0 MHz (missed). The section fit of benches/review.py at typ, code 7, with BQ2's schematic gave BQ1 389.4 MHz and Q 0.607, the real pole 357.6 MHz, and the three ratios within 0.4 %. The misses come from the drawn BQ2's range (design note on the drawn BQ2 inside the channel)
      - open
    * - R12

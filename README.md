@@ -82,7 +82,7 @@ The project's own rows are listed below.
 
 Power is taken from the supply current of the pulse transient at 1.20 V and excludes the sequencer's own supply. Noise is an estimate from .noise with the injector idle.
 
-The misses have one cause. BQ2 was sized on its schematic, and its drawn layout adds wiring and, for every switched-off bit, the bottom plate's capacitance, which leaves room for only a small array. BQ2 then moves from 623 to 451 MHz over the codes against 774 to 401 MHz for the other sections, so the slow corners, which pick low codes, see BQ2 slow and the tester lands the filter too fast. The drawn BQ2 must be re-sized at a higher impedance level and redrawn. HD3 has a cause of its own, ripple on VF at twice the signal frequency through BQ2's rppd loads on X. Both are described, with the attempts made, in doc/notes (the drawn BQ2 inside the channel, BQ2's trim range on the layout, HD3 of the closed-loop biquad).
+The misses have one cause. BQ2 was sized on its schematic, and its drawn layout adds wiring and, for every switched-off bit, the bottom plate's capacitance, which leaves room for only a small array. BQ2 then moves from 636 to 455 MHz over the codes at typ (benches/bq2.py in the run of section 2.2) against 774 to 401 MHz for the other sections, so the slow corners, which pick low codes, see BQ2 slow and the tester lands the filter too fast. The drawn BQ2 must be re-sized at a higher impedance level and redrawn. HD3 has a cause of its own, ripple on VF at twice the signal frequency through BQ2's rppd loads on X. Both are described, with the attempts made, in doc/notes (the drawn BQ2 inside the channel, BQ2's trim range on the layout, HD3 of the closed-loop biquad).
 
 ### 2.2 Runs
 

@@ -6,7 +6,7 @@ BQ2 was sized on its schematic with 5 to 8 fF of estimated wiring a node and met
 
 ## 2 Cause
 
-The units' own capacitance fills most of V1 and V2 (about 154 and 252 fF a side), and the drawn block adds its wiring and, for every switched-off bit, the bottom plate's capacitance in series with its units (design note on BQ2's trim range on the layout). The arrays could then only be a small share of each node, so BQ2 moves from 623 to 451 MHz over the codes on the extracted layout where the other sections move by 1.93 to 1. The slow corners pick low codes, where BQ2 stays slow against the other sections (511 MHz against 577 MHz in a section fit at slow_cold, code 3, with Q 1.01), and the pulse peaks late. The tester then picks a faster code for the whole filter, and the other sections land too fast.
+The units' own capacitance fills most of V1 and V2 (about 154 and 252 fF a side), and the drawn block adds its wiring and, for every switched-off bit, the bottom plate's capacitance in series with its units (design note on BQ2's trim range on the layout). The arrays could then only be a small share of each node, so BQ2 moves from 636 to 455 MHz over the codes on the extracted layout (benches/bq2.py at typ in the sign-off of the clean-clone CI run, commit 4bd3b66) where the other sections move by 1.93 to 1. The slow corners pick low codes, where BQ2 stays slow against the other sections (511 MHz against 577 MHz in a section fit at slow_cold, code 3, with Q 1.01), and the pulse peaks late. The tester then picks a faster code for the whole filter, and the other sections land too fast.
 
 ## 3 Attempts
 
@@ -16,7 +16,7 @@ The table below lists the three attempts with the runs that gave their figures, 
 |---|---|---|
 | schematic sizes on the first drawing (two rows, one shared channel) | 548, 431, 342 MHz, Q 0.97 to 1.01 | trim at typ picked code 5, pulse shape error 3.18 % at typ |
 | the same sizes on the compact drawing (rows back to back, each node's units grouped) | 594, 456, 360 MHz | not run |
-| arrays re-centred for code 7 on the compact drawing (units 2.5 and 2.6 um, fixed parts 1.145 um, G1 7.47 um) | 623, 533, 451 MHz, Q 0.92 to 0.94 | shape error 1.82 % at fast_cold (code 10) and 4.12 % at slow_cold (code 3), from pulse bench runs outside sign-off; the sign-off run's figures are in signoff/pending |
+| arrays re-centred for code 7 on the compact drawing (units 2.5 and 2.6 um, fixed parts 1.145 um, G1 7.47 um) | 623, 533, 451 MHz, Q 0.92 to 0.94, on a copy of the compact drawing's extraction with the array sizes edited in; 636, 542, 455 MHz on the redrawn block in sign-off | shape error 1.82 % at fast_cold (code 10) and 4.12 % at slow_cold (code 3), from pulse bench runs outside sign-off; the sign-off run's figures are in signoff/pending |
 
 The third is in the design. Its locked row of the drawn block alone is met (50.8 to 54.0 degrees), but the channel's bandwidth at the slow corners, the shape and BQ2's f0 rows are not.
 
