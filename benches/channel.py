@@ -31,7 +31,12 @@ TAU_INJ = 1.229e3 * 0.814e-12    # feed rppd times the injector array at code 7
 LOAD_F = 150e-15                 # next stage and test buffer, per side
 VINJ = 0.30
 CLOCK_NS = 4.0
+CLOCK_EDGE_NS = 1.1              # first rising crossing, 50 ps after the controls settle
 SWEEP_STOP_NS = 280.0
+PACER_HZ = 2.0e9                 # sets the step from each firing to past its peak
+PACER_PHASES = 4
+WINDOW_NS = 3.5                  # strobe rise to past the latest pulse peak
+WINDOW_STEP_PS = 80.0            # largest step allowed there
 
 # Corners for runs outside signoff: the locked ones, then the crossings that
 # the specification's ranges allow, each trimmed at 27 C and 1.20 V with its
@@ -165,8 +170,27 @@ rfire fire_s fire 500
 """
 
 
-def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ):
-    """One test-mode sweep at 27 C and 1.20 V with the sequencer in d_cosim."""
+def step_pacer():
+    """Isolated nodes whose truncation error holds the step short while
+    STROBE is high, from each firing to past its pulse peak."""
+    lines = ["* step pacer",
+             f"* Currents at {PACER_HZ / 1e9:g} GHz into nodes of their own hold the step",
+             "* short while STROBE is high. At 1 mA their truncation error is a",
+             "* relative one, so the step follows reltol and trtol alone. Four phases",
+             "* keep the zeros of one sine from letting a long step through."]
+    omega = 2 * math.pi * PACER_HZ
+    for k in range(PACER_PHASES):
+        phase = math.pi * k / PACER_PHASES
+        lines += [f"bpace{k} 0 pace{k} i = {{1m*v(strobe)/{{vddd}}*sin({omega:.6g}*time + {phase:.4f})}}",
+                  f"cpace{k} pace{k} 0 1p",
+                  f"rpace{k} pace{k} 0 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ, nodeset=""):
+    """One test-mode sweep at 27 C and 1.20 V with the sequencer in d_cosim.
+    A nodeset from an earlier sweep of the same trim saves the source
+    stepping of the operating point."""
     rtl = ROOT / "build" / "rtl" / "dg_seq.vvp"
     if not rtl.is_file():
         raise spice.SimulationError(f"{rtl} is missing: run make rtl")
@@ -187,13 +211,20 @@ def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ):
                  f"xdn2 fire fire_b 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u\n"
                  f"xdp2 fire fire_b vddd_n vddd_n sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.7u ps=8.7u\n"
                  f"cdl2 fire 0 {load}\n")
+    mark = CLOCK_EDGE_NS + 0.001
     return f"""* test-mode sweep, code_in {code_in}
 {ctx.header}{ctx.cells}{ctx.trim_params()}
 .include {ROOT / 'benches' / 'dg_seq_cosim.spice'}
 {supplies().replace('vinj_s 0 0.30', f'vinj_s 0 {vinj}')}
-* clock and controls, 50 ps edges through 200 ohm
-vclk clk_s 0 pulse(0 {{vddd}} 1n 50p 50p {CLOCK_NS / 2 - 0.05:.2f}n {CLOCK_NS}n)
-rclk clk_s clk 200
+* clock, a sine through 200 ohm
+* The sine sets no breakpoints, each of which cuts the step tenfold. vclkm
+* is 0 V and only places a time point 1 ps after each rising crossing, so
+* the sequencer samples on time.
+vclk clk_s 0 sin({{vddd/2}} {{vddd/2}} {1e3 / CLOCK_NS:.6g}meg 0 0 {-360 * CLOCK_EDGE_NS / CLOCK_NS:.6g})
+vclkm clk_m clk_s pwl(0 0 {mark:.4f}n 0 {mark + CLOCK_NS:.4f}n 0 r={mark:.4f}n)
+rclk clk_m clk 200
+
+* controls, 50 ps edges through 200 ohm
 vrst rst_s 0 pwl(0 0 5n 0 5.05n {{vddd}})
 rrst rst_s rst_n 200
 vtest test_s 0 pwl(0 0 7n 0 7.05n {{vddd}})
@@ -205,16 +236,20 @@ xseq clk rst_n test start ci0 ci1 ci2 ci3 c0 c1 c2 c3 i0 i1 i2 i3 {fire_net} str
 vddd vddd_n 0 {{vddd}}
 {delay}
 {mixer('iin inn inp dc 0')}{dut()}
-* reltol 1e-3 and a 100 ps step limit: device evaluation is 85 % of the run.
+{step_pacer()}
+{nodeset}
+* Trapezoidal steps near 60 ps from each firing to its peak hold the peak
+* times within 1.6 ps of a run with 10 ps gear steps. Elsewhere the step
+* may grow to 400 ps.
 * xtrtol keeps trtol at 7, which ngspice would cut to 1 for the XSPICE parts.
 * Gmin stepping fails at tt and ss before source stepping finds the point,
 * so it is skipped; KLU and the looser abstol and vntol leave every step
 * as it was and save a quarter of the iterations.
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 klu
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 klu
 .control
 set xtrtol=7
 save v(outp) v(outn) v(strobe) {extra_save}
-tran 100p {SWEEP_STOP_NS}n
+tran 100p {SWEEP_STOP_NS}n 0 400p
 let vdiff = v(outp) - v(outn)
 let strobe = v(strobe)
 set wr_singlescale
@@ -236,7 +271,47 @@ def run_sweep(ctx, code_in, name, **kwargs):
             raise spice.SimulationError(f"{name}: d_cosim says '{text}'")
     data = procedure.read_capture(ctx.folder / "sweep.txt")
     shutil.copy(ctx.folder / "sweep.txt", ctx.folder / f"{name}.txt")
+    check_window_steps(data[0], data[2], name)
     return data, log
+
+
+def check_window_steps(t, strobe, name):
+    """Every step from a strobe rise to past the pulse peak must be short,
+    or the peak times drift late with the step."""
+    step = np.diff(t)
+    for rise in procedure.strobe_rises(t, strobe):
+        inside = (t[1:] > rise) & (t[:-1] < rise + WINDOW_NS * 1e-9)
+        if not inside.any() or step[inside].max() > WINDOW_STEP_PS * 1e-12:
+            longest = step[inside].max() * 1e12 if inside.any() else float("nan")
+            raise spice.SimulationError(
+                f"{name}: {longest:.0f} ps step after the strobe at {rise * 1e9:.2f} ns, "
+                f"over {WINDOW_STEP_PS:.0f} ps")
+
+
+def initial_solution(log):
+    """A .nodeset of the DUT's node voltages at the start of a transient,
+    from the table that ngspice prints into its log."""
+    lines = log.splitlines()
+    try:
+        title = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise spice.SimulationError("no initial transient solution in the log") from None
+    head = lines[title + 3] if len(lines) > title + 3 else ""
+    if head.split() != ["Node", "Voltage"]:
+        raise spice.SimulationError(f"initial transient solution: unexpected head '{head}'")
+    out = []
+    for line in lines[title + 5:]:
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        name, value = fields
+        # KLU takes a nodeset only on nodes that have a diagonal entry, which
+        # every node inside the channel has and the source-only nodes lack
+        if name.startswith("xdut.") and "#" not in name:
+            out.append(f"+ v({name})={float(value):.6g}")
+    if not out:
+        raise spice.SimulationError("no node voltages in the initial transient solution")
+    return ".nodeset\n" + "\n".join(out) + "\n"
 
 
 def nominal_peak_s():
@@ -270,10 +345,14 @@ def trim(ctx, start_code=NOMINAL_CODE, **kwargs):
     nominal = nominal_peak_s()
     search = procedure.AgreementSearch(start_code, sweeps=TRIM_SWEEPS)
     sweeps = {}
+    # later sweeps differ from the first only in the injector's code, so the
+    # first one's start solution is their nodeset
+    nodeset = ""
     while not search.done:
         code = search.next_code
         attempt = len(sweeps)
-        (t, vdiff, strobe), log = run_sweep(ctx, code, f"trim{attempt}", **kwargs)
+        (t, vdiff, strobe), log = run_sweep(ctx, code, f"trim{attempt}", nodeset=nodeset, **kwargs)
+        nodeset = nodeset or initial_solution(log)
         firings = procedure.analyse(t, vdiff, strobe)
         pick = procedure.choose_code([f.peak_time for f in firings], nominal)
         print(f"trim sweep {attempt}: injector code {code}, pick {pick}")

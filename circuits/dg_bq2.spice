@@ -120,19 +120,17 @@ xcm2d outp outn vf vss dg_cm
 * ----------------------------------------------------------------------------
 * Trim arrays
 * ----------------------------------------------------------------------------
-* The cells fill most of each node, and the drawn layout's wiring and the
-* off bits' bottom plates take the room that the fixed parts had, so the
-* fixed parts are the smallest MIM that the rules allow and the units
-* (9.4 and 10.1 fF) put code 7 on target on the extracted layout. The array
-* is then a smaller share of each node than in the other sections, so BQ2
-* moves only from 636 to 455 MHz over the codes, against 774 to 401 MHz,
-* and it is slow at the low codes that the slow corners pick. v1's units
-* are the larger share of its node, so C1/C2 falls toward code 0 and the
-* ideal Q with it, where the fixed cell poles lift Q most.
-xa1p  v1p  vss c0 c1 c2 c3 vss dg_capbank cu=2.5u cf=1.145u
-xa1n  v1n  vss c0 c1 c2 c3 vss dg_capbank cu=2.5u cf=1.145u
-xa2p  outp vss c0 c1 c2 c3 vss dg_capbank cu=2.6u cf=1.145u
-xa2n  outn vss c0 c1 c2 c3 vss dg_capbank cu=2.6u cf=1.145u
+* The cells and the drawn wiring fill most of each node, so the fixed parts
+* are the smallest MIM that the rules allow (MIM.f) and the units (12.6 and
+* 13.5 fF) put code 7 on target on the extracted layout. The off bits'
+* bottom plates still hold about 15 fF a side to vss, which keeps code 0
+* slow: BQ2 moves from 711 to 423 MHz over the codes, against 774 to 401
+* MHz. v1's units are the larger share of its node, so C1/C2 falls toward
+* code 0 and the ideal Q with it, where the fixed cell poles lift Q most.
+xa1p  v1p  vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.145u
+xa1n  v1n  vss c0 c1 c2 c3 vss dg_capbank cu=2.9u cf=1.145u
+xa2p  outp vss c0 c1 c2 c3 vss dg_capbank cu=3.0u cf=1.145u
+xa2n  outn vss c0 c1 c2 c3 vss dg_capbank cu=3.0u cf=1.145u
 
 * ----------------------------------------------------------------------------
 * Rail decoupling

@@ -24,7 +24,6 @@ CM_WP       = 2.5
 CM_WX       = 1.12
 SWITCH_W    = 1.0       # array switch, one finger per unit capacitor
 SWITCH_L    = 0.13
-BITS        = 4
 
 # Transistor rows, left to right, the cells of one group side by side:
 # kind, name, cells, then the nets of a unit transconductor (input p and n,
@@ -58,21 +57,21 @@ UPPER_ROW = [
 
 # Trim arrays above the upper row: node p and n, unit and fixed part
 ARRAYS = [
-    ("v1p",  "v1n",  2.5,   1.145),
-    ("outp", "outn", 2.6,   1.145),
+    ("v1p",  "v1n",  2.9,   1.145),
+    ("outp", "outn", 3.0,   1.145),
 ]
 
-# Units of one array pair, bottom row first: bit and side of each unit, d
-# for a dummy shorted to its column, v for a column of dummies on vss.
-# Every column holds one side, so that its top plates join in one stripe,
-# and each bit of each side has its centroid at the centre. The sides meet
-# at two places only, where a vss column stands between them, and bit 3
-# fills the outer rows, so that its bottom plate track runs alone.
+# Units of one side's array, top row first, from the outer column inward:
+# the bit of each unit, or . for a place left empty. The other side is the
+# mirror image. Units of one bit that stand side by side share one Metal5
+# plate, and every block of a bit leaves toward the outer edge, where its
+# switch stands. Bits 1 to 3 have their centroid at the side's centre, and
+# the single unit of bit 0 stands at the outer edge.
 ARRAY_PATTERN = [
-    "3p 3p v 3n 3n 3n 3n v 3p 3p",
-    "2p 0p v 2n 0n 1n 2n v 1p 2p",
-    "2p 1p v 2n 1n dn 2n v dp 2p",
-    "3p 3p v 3n 3n 3n 3n v 3p 3p",
+    "3 3 3 3",
+    "2 2 1 .",
+    "0 1 2 2",
+    "3 3 3 3",
 ]
 
 # Decoupling column at the right, bottom first: top plate net and size.
@@ -377,35 +376,26 @@ def line_place(x):
 # -----------------------------------------------------------------------------
 # Trim array: both sides of one node
 # -----------------------------------------------------------------------------
-# The p side's switches sit on the left and the n side's on the right, in
-# mirror image, and the fixed parts below them. A ring of dummy units
-# surrounds the array. The dummies above and below it are shorted to their
-# column's node, because that column's top plate stripe runs over them;
-# those at the sides and in the vss columns are tied to vss, and their
-# stripes join on a TopMetal1 bar above the array.
-PLATE       = 0.6       # Metal5 beyond MIM
-PLATE_GAP   = 0.7       # between plates, which keeps the floating bottom
-                        # plates' coupling low
-EXTENSION   = 1.0       # dummy plate beyond PLATE, for its TopVia1
-INNER_TIE   = 0.45      # inner dummy's plate extension, for its TopVia1
-TM1_SPACE   = 1.7
-BUS_HEIGHT  = 2.0
-TRACK_ORDER = ["3", "2", "1", "0"]
-TRACKS      = 6
-TRACK_Y     = -0.4
-TRACK_W     = 0.26
-EXIT_X      = -0.95     # n tracks change layer here
-COLLECTOR_X = -1.7      # first bit collector, then one every COLLECTOR_STEP
-COLLECTOR_STEP = 1.0
-LINE_STEP   = 0.6
-LINE_W      = 0.26
-SWITCH_X    = -6.0      # right edge of the switches
-SWITCH_Y    = 5.0
-SWITCH_STEP = 2.8
-GATE_X      = -11.0     # first code line
-NODE_X      = -2.25     # node stacks, clear of the dummy columns
-P_BUS_GAP   = 0.8
-P_BUS_HEIGHT = 0.8
+# The p side stands on the left and the n side on the right, in mirror
+# image, with a column of dummies on vss between them and a ring of dummies
+# around. The dummies below the units are on the node, so that the column
+# stripes join on a TopMetal1 bus over them, and all others are on vss.
+# Each side's switches stand beyond its outer ring column, and the bottom
+# plates reach them on Metal2, which couples little to the plates above.
+PLATE           = 0.6       # Metal5 beyond MIM
+BIT_GAP         = 1.5       # between plates of different nets
+STRIPE          = 1.64      # top plate stripe, the least that TM1.a allows
+EXIT_IN         = 0.3       # exit via inside a block's outer plate edge
+EXIT_STEP       = 1.4       # between the exits of one row
+COLLECTOR_X     = -1.5      # first bit collector, then one every COLLECTOR_STEP
+COLLECTOR_STEP  = 0.7
+COLLECTOR_ORDER = "3210"
+SWITCH_X        = -4.1      # right edge of the switches
+VSS_X           = -9.1      # vss line, beyond the widest switch
+GATE_X          = -9.8      # first code line
+LINE_STEP       = 0.6
+LINE_W          = 0.26
+NODE_PLACE      = 2         # node exit under this unit column, counted inward
 
 
 def switch(cell, at, y, fingers, collector, gate, vss):
@@ -431,7 +421,7 @@ def switch(cell, at, y, fingers, collector, gate, vss):
     place(cell, device("ptap1", w=width, l=0.4), at(SWITCH_X) if mirrored else at(x0), y - 1.0)
     for k in range(0, fingers + 1, 2):
         box("Metal1", x0 + 0.07 + 0.51 * k, y - 0.8, x0 + 0.23 + 0.51 * k, y)
-    box("Metal1", x0, y - 0.93, vss + 0.19, y - 0.67)
+    box("Metal1", min(x0, vss - 0.19), y - 0.93, max(SWITCH_X, vss + 0.19), y - 0.67)
     via(cell, at(vss), y - 0.8, "Metal1", "Metal3")
 
     # drains
@@ -442,173 +432,137 @@ def switch(cell, at, y, fingers, collector, gate, vss):
     return y + 0.5
 
 
+def runs(row):
+    """Blocks of one row, outer first: (bit, first place, last place)."""
+    blocks = []
+    for index, bit in enumerate(row):
+        if blocks and blocks[-1][0] == bit and blocks[-1][2] == index - 1:
+            blocks[-1] = (bit, blocks[-1][1], index)
+        else:
+            blocks.append((bit, index, index))
+    return [block for block in blocks if block[0] != "."]
+
+
 def array_pair(unit, fixed):
     """Both sides of one node's array. Returns the cell and its terminals,
     (name, x, y) where a Metal3 line leaves downward."""
     cell = layout.create_cell(f"dg_capbank_{unit:g}".replace(".", "p"))
-    grid = [row.split() for row in ARRAY_PATTERN]
-    rows, columns = len(grid), len(grid[0])
-    sides = []
-    for c in range(columns):
-        found = {grid[r][c][-1] for r in range(rows)}
-        assert len(found) == 1, f"array column {c} holds both sides"
-        sides.append(found.pop())
-    slot = unit + 2 * PLATE + PLATE_GAP
-    last_row, last_column = rows + 1, columns + 1
-    width = last_column * slot + unit
-    centre = width / 2
+    grid = [row.split() for row in reversed(ARRAY_PATTERN)]
+    rows, places = len(grid), len(grid[0])
+    pitch = unit + 2 * PLATE + BIT_GAP
+    gap = pitch - unit
+    columns = 2 * places + 3
+    top_row = rows + 1
+    centre = ((columns - 1) * pitch + unit) / 2
+    vss_columns = [0, places + 1, columns - 1]
     unit_cell = device("cmim", w=unit, l=unit)
-    stripe = extent(unit_cell, "TopMetal1")
+    patch = extent(unit_cell, "TopMetal1")
+    high = max(patch.top, unit / 2 + STRIPE / 2)
+    low = min(patch.bottom, unit / 2 - STRIPE / 2)
 
-    # The PCell's own TopMetal1 on a small unit is narrower than TM1.a
-    # allows, so every stripe is drawn at least 1.64 um wide.
-    half = max(stripe.width() / 2, 0.82)
-    left = snap(unit / 2 - half)
-    stripe = db.DBox(left, stripe.bottom, left + 2 * half, stripe.top)
+    def mirror(side):
+        return (lambda u: u) if side == "p" else (lambda u: 2 * centre - u)
 
-    # units and dummies
-    for i in range(last_row + 1):
-        for j in range(last_column + 1):
-            place(cell, unit_cell, j * slot, i * slot)
+    def box(side, name, x1, y1, x2, y2):
+        at = mirror(side)
+        rect(cell, name, at(x1), y1, at(x2), y2)
 
-    # dummy plates and their ties
-    low = -PLATE - EXTENSION
-    high = last_row * slot + unit + PLATE + EXTENSION
-    tie_low, tie_high = low + 0.49, high - 0.49
-    for j in range(last_column + 1):
-        x = j * slot
-        rect(cell, "Metal5", x - PLATE, low, x + unit + PLATE, -PLATE)
-        rect(cell, "Metal5", x - PLATE, high - EXTENSION, x + unit + PLATE, high)
-        for y in (tie_low, tie_high):
-            cut(cell, "TopVia1", x + unit / 2, y, 0.21)
-    grounded = [0, last_column] + [j for j in range(1, columns + 1) if sides[j - 1] == "v"]
-    for j in grounded:
-        x = j * slot
-        rect(cell, "Metal5", x - PLATE, low, x + unit + PLATE, high)
-    for r in range(rows):
-        for c in range(columns):
-            if grid[r][c][0] == "d":
-                x, y = (c + 1) * slot, (r + 1) * slot
-                rect(cell, "Metal5", x - PLATE, y - PLATE - INNER_TIE, x + unit + PLATE, y)
-                cut(cell, "TopVia1", x + unit / 2, y - PLATE - INNER_TIE + 0.31, 0.21)
+    def unit_x(place):
+        return (1 + place) * pitch
 
-    # top plates: p columns join on a Metal5 bus through their lower dummies,
-    # n columns on a TopMetal1 bus below it
-    stripe_low, stripe_high = tie_low - 0.63, tie_high + 0.63
-    n_bus = stripe_low - TM1_SPACE
-    p_bus = (low - P_BUS_GAP - P_BUS_HEIGHT, low - P_BUS_GAP)
-    p_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "p"]
-    n_columns = [j for j in range(1, columns + 1) if sides[j - 1] == "n"]
-    shield = stripe_high + TM1_SPACE
-    for j in range(last_column + 1):
-        x = j * slot
-        y1 = n_bus if j in n_columns else stripe_low
-        y2 = shield + BUS_HEIGHT if j in grounded else stripe_high
-        rect(cell, "TopMetal1", x + stripe.left, y1, x + stripe.right, y2)
-    rect(cell, "TopMetal1", stripe.left, shield, last_column * slot + stripe.right, shield + BUS_HEIGHT)
-    for j in p_columns:
-        x = j * slot + unit / 2
-        rect(cell, "Metal5", x - 0.5, p_bus[0], x + 0.5, low)
-    p_y = sum(p_bus) / 2
-    p_stack = (NODE_X, p_y)
-    n_stack = (width - NODE_X, n_bus - BUS_HEIGHT / 2)
-    rect(cell, "Metal5", NODE_X - 0.85, p_bus[0], p_columns[-1] * slot + unit / 2 + 0.5, p_bus[1])
-    top_via(cell, *n_stack)
-    via(cell, *n_stack, "Metal3", "Metal5")
-    via(cell, *p_stack, "Metal3", "Metal5")
-    stack_y = n_stack[1]
-    terminals = [("p", *p_stack), ("n", *n_stack)]
+    # units and dummies, every one its own instance
+    for j in range(columns):
+        side_place = j - 1 if j <= places else columns - 2 - j
+        for i in range(top_row + 1):
+            empty = 1 <= i <= rows and j not in vss_columns and grid[i - 1][side_place] == "."
+            if not empty:
+                place(cell, unit_cell, j * pitch, i * pitch)
 
-    # fixed parts beside the node stacks, bottom plates on the vss lines
+    # vss ring and column, plates merged and tied to stripes and a bar
+    for j in vss_columns:
+        x = j * pitch
+        rect(cell, "Metal5", x - PLATE, -PLATE, x + unit + PLATE, top_row * pitch + unit + PLATE)
+        rect(cell, "TopMetal1", x + unit / 2 - STRIPE / 2, low, x + unit / 2 + STRIPE / 2, top_row * pitch + high)
+        for i in range(top_row):
+            cut(cell, "TopVia1", x + unit / 2, i * pitch + unit + gap / 2, 0.21)
+    y = top_row * pitch
+    rect(cell, "Metal5", -PLATE, y - PLATE, (columns - 1) * pitch + unit + PLATE, y + unit + PLATE)
+    rect(cell, "TopMetal1", unit / 2, y + unit / 2 - STRIPE / 2,
+         (columns - 1) * pitch + unit / 2, y + unit / 2 + STRIPE / 2)
+    for j in range(columns - 1):
+        cut(cell, "TopVia1", j * pitch + unit + gap / 2, y + unit / 2, 0.21)
+
+    # fixed part below the outer unit column, its plate on the ring's
     fixed_cell = device("cmim", w=fixed, l=fixed)
-    fixed_top = extent(fixed_cell, "TopMetal1")
-    fixed_right = NODE_X - 0.85 - 0.21 - PLATE
-    vss_x = COLLECTOR_X - 4 * COLLECTOR_STEP
-    fixed_y = p_y - fixed / 2
-    place(cell, fixed_cell, fixed_right - fixed, fixed_y)
-    place(cell, fixed_cell, width - fixed_right, fixed_y)
+    fixed_patch = extent(fixed_cell, "TopMetal1")
+    fixed_x = unit_x(0) + unit / 2 - fixed / 2
+    fixed_y = -2 * PLATE - BIT_GAP - fixed
+    stack_y = fixed_y - PLATE - 1.0
 
-    # A small fixed part's plate stops short of the vss line, so a Metal5
-    # strip carries it there, which keeps the node's own joint short.
-    reach = min(vss_x - PAD, fixed_right - fixed - PLATE)
-    rect(cell, "Metal5", reach, p_y - 0.31, fixed_right, p_y + 0.31)
-    rect(cell, "Metal5", width - reach, p_y - 0.31, width - fixed_right, p_y + 0.31)
-    top_via(cell, NODE_X - 0.5, p_y)
-    rect(cell, "TopMetal1", fixed_right - fixed + fixed_top.left, p_y - 0.82, NODE_X + 0.32, p_y + 0.82)
-    rect(cell, "TopMetal1", n_columns[0] * slot + stripe.left, n_bus - BUS_HEIGHT,
-         width - fixed_right + fixed_top.right, n_bus)
-    middle = snap(width - fixed_right + fixed / 2)
-    rect(cell, "TopMetal1", middle - 0.82, n_bus - BUS_HEIGHT, middle + 0.82, p_y + 0.82)
-    for x in (vss_x, width - vss_x):
-        via(cell, x, p_y, "Metal3", "Metal5")
-
-    # bottom plate tracks of each row: p on Metal4 from below, n on Metal3
-    # from above, interleaved so that tracks of one layer are two steps apart
-    step = min(0.8, (unit + PLATE - PAD - TRACK_Y - 0.05) / (TRACKS - 1))
-    tracks = []
-    for r in range(rows):
-        p_keys = [key + "p" for key in TRACK_ORDER if key + "p" in grid[r]]
-        n_keys = [key + "n" for key in TRACK_ORDER if key + "n" in grid[r]]
-        slots = list(range(0, 2 * len(p_keys), 2)) + list(range(TRACKS - 1, TRACKS - 1 - 2 * len(n_keys), -2))
-        assert 2 * max(len(p_keys), len(n_keys)) <= TRACKS, f"array row {r} needs too many tracks"
-        tracks.append({key: (r + 1) * slot + TRACK_Y + k * step for key, k in zip(p_keys + n_keys, slots)})
-
-    # tracks, switches and lines of each side
+    terminals = []
     for side in ("p", "n"):
-        def at(u, side=side):
-            return u if side == "p" else 2 * centre - u
+        at = mirror(side)
+        collectors = {bit: COLLECTOR_X - k * COLLECTOR_STEP for k, bit in enumerate(COLLECTOR_ORDER)}
 
-        collectors = {bit: COLLECTOR_X - k * COLLECTOR_STEP for k, bit in enumerate("3210")}
-        spans = {}
+        # node plate under the units, with the bus over it
+        box(side, "Metal5", unit_x(0) - PLATE, -PLATE, unit_x(places - 1) + unit + PLATE, unit + PLATE)
+        box(side, "TopMetal1", unit_x(0) + min(patch.left, 0.0), min(patch.bottom, 0.0),
+            unit_x(places - 1) + max(patch.right, unit), max(patch.top, unit))
+        for k in range(places - 1):
+            cut(cell, "TopVia1", at(unit_x(k) + unit + gap / 2), unit / 2, 0.21)
+        node_x = at(unit_x(NODE_PLACE) + unit / 2)
+        via(cell, node_x, unit / 2, "Metal3", "Metal5")
+        terminals.append((side, node_x, unit / 2))
 
-        for r in range(rows):
-            for key in TRACK_ORDER:
-                if key + side not in tracks[r]:
-                    continue
-                y = tracks[r][key + side]
-                slots = [(c + 1) * slot + unit / 2 for c in range(columns) if grid[r][c] == key + side]
-                far = max(slots) if side == "p" else min(slots)
-                end = at(collectors[key])
+        # top plate stripes, each up to its column's last unit
+        for k in range(places):
+            last = max(i + 1 for i in range(rows) if grid[i][k] != ".")
+            x = unit_x(k) + unit / 2
+            box(side, "TopMetal1", x - STRIPE / 2, unit / 2, x + STRIPE / 2, last * pitch + high)
 
-                # n tracks come up to Metal4 outside the array, clear of
-                # the collectors that they pass
-                start = far if side == "p" else at(EXIT_X)
-                rect(cell, "Metal4", min(end, start) - 0.15, y - TRACK_W / 2, max(end, start) + 0.15, y + TRACK_W / 2)
-                if side == "n":
-                    rect(cell, "Metal3", min(start, far) - 0.15, y - TRACK_W / 2, max(start, far) + 0.15, y + TRACK_W / 2)
-                    via(cell, start, y, "Metal3", "Metal4", pads=False)
-                for x in slots:
-                    if side == "p":
-                        cut(cell, "Via4", x, y, 0.095)
-                    else:
-                        via(cell, x, y, "Metal3", "Metal5")
-                via(cell, end, y, "Metal3", "Metal4", pads=False)
-                spans.setdefault(key, []).append(y)
+        # bit blocks on shared plates, each with its exit toward the outer
+        # edge, those further in passing under the outer blocks on Metal2
+        exits = {}
+        step = min(EXIT_STEP, unit / 2 + PLATE - 0.3)
+        for i in range(1, rows + 1):
+            blocks = runs(grid[i - 1])
+            for k, (bit, first, last) in enumerate(blocks):
+                y = i * pitch
+                box(side, "Metal5", unit_x(first) - PLATE, y - PLATE, unit_x(last) + unit + PLATE, y + unit + PLATE)
+                exit_y = y + unit / 2 + step * ((len(blocks) - 1) / 2 - k)
+                exit_x = unit_x(first) - PLATE + EXIT_IN
+                via(cell, at(exit_x), exit_y, "Metal2", "Metal5")
+                box(side, "Metal2", collectors[bit], exit_y - 0.15, exit_x, exit_y + 0.15)
+                via(cell, at(collectors[bit]), exit_y, "Metal2", "Metal3", pads=False)
+                exits.setdefault(bit, []).append(exit_y)
 
-        # side dummies to vss
-        tie = slot / 2 - 0.2
-        dummy_x = at(unit / 2)
-        cut(cell, "Via4", dummy_x, tie, 0.095)
-        rect(cell, "Metal4", min(dummy_x, at(vss_x)) - 0.15, tie - 0.15, max(dummy_x, at(vss_x)) + 0.15, tie + 0.15)
-        via(cell, at(vss_x), tie, "Metal3", "Metal4", pads=False)
-        rect(cell, "Metal3", at(vss_x) - LINE_W / 2, stack_y - 0.15, at(vss_x) + LINE_W / 2, tie + 0.15)
+        # fixed part, its joint up to the bus and its plate across to the ring
+        place(cell, fixed_cell, fixed_x if side == "p" else at(fixed_x + fixed), fixed_y)
+        x = unit_x(0) + unit / 2
+        box(side, "TopMetal1", x - STRIPE / 2, fixed_y + min(fixed_patch.bottom, fixed / 2 - STRIPE / 2),
+            x + STRIPE / 2, unit / 2)
+        box(side, "Metal5", -PLATE, fixed_y - PLATE, unit + PLATE, 0.0)
+        box(side, "Metal5", unit, fixed_y + fixed / 2 - 0.4, fixed_x, fixed_y + fixed / 2 + 0.4)
+        via(cell, at(unit / 2), unit / 2, "Metal3", "Metal5")
+        terminals.append(("vss", at(unit / 2), unit / 2))
 
-        # switches
-        for bit in range(BITS):
-            y = SWITCH_Y + bit * SWITCH_STEP
-            gate = GATE_X - bit * LINE_STEP
-            drain_y = switch(cell, at, y, 2 ** bit, collectors[str(bit)], gate, vss_x)
-            spans[str(bit)].append(drain_y)
+        # switches in the gaps between rows, each next to its exits
+        free = [i * pitch + unit + gap / 2 for i in range(top_row)]
+        tops = []
+        for bit in sorted(exits, reverse=True):
+            middle = (min(exits[bit]) + max(exits[bit])) / 2
+            drain_y = min(free, key=lambda g: abs(g - middle))
+            free.remove(drain_y)
+            y = drain_y - 0.5
+            gate = GATE_X - int(bit) * LINE_STEP
+            switch(cell, at, y, 2 ** int(bit), collectors[bit], gate, VSS_X)
+            ys = exits[bit] + [drain_y]
+            box(side, "Metal3", collectors[bit] - 0.15, min(ys) - 0.15, collectors[bit] + 0.15, max(ys) + 0.15)
             rect(cell, "Metal3", at(gate) - LINE_W / 2, stack_y, at(gate) + LINE_W / 2, y + 1.48)
             terminals.append((f"c{bit}", at(gate), stack_y))
-            rect(cell, "Metal3", at(vss_x) - LINE_W / 2, tie, at(vss_x) + LINE_W / 2, y - 0.65)
-
-        # A collector is as wide as its via landings, which leave notches
-        # where a track ends close to its switch's drain.
-        for key, ys in spans.items():
-            x = at(collectors[key])
-            rect(cell, "Metal3", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
-        terminals.append(("vss", at(vss_x), stack_y))
+            tops.append(y - 0.65)
+        rect(cell, "Metal3", at(VSS_X) - LINE_W / 2, stack_y, at(VSS_X) + LINE_W / 2, max(tops))
+        terminals.append(("vss", at(VSS_X), stack_y))
     return cell, terminals
 
 # -----------------------------------------------------------------------------

@@ -20,4 +20,19 @@ The table below lists what was tried, with the runs that gave the figures. Codes
 | GX made of 25 self-connected units instead of the rppd pair (schematic copy) | -44.1 dBc | -42.2 dBc | 0.68 mV |
 | gain moved from the TIA to the real pole (8 input units) | -44.4 dBc | -42.4 dBc | 0.83 mV, over |
 
-GX made of units tracks the rail and gives 4 dB, but it adds 25 units and about 270 fF of gates a side on X, so X's pole falls well below 8 f0 and the block must be redrawn. It is the next step, together with the node budget of the drawn BQ2 (design note on BQ2's trim range on the layout), and the row stays open in signoff/pending with its best figure until then. BQ1, at about -46 dBc, is then the largest source. It was not measured in this way.
+GX made of units tracks the rail and gives 4 dB, but it adds 25 units and about 270 fF of gates a side on X, so X's pole falls well below 8 f0.
+
+## 4 Fix
+
+Two further runs at fast_cold (code 10, hd3 bench on a copy of the extracted block) located the ripple. BQ2 on a ripple-free copy of VF's DC level (a test of the cause, not buildable) gave -43.2 dBc. BQ2 on a rail of its own, fed through a high impedance as a pass device would feed it, gave -34.5 dBc, so the ripple comes mostly from BQ2's own cells, and the other sections' decoupling on the shared rail already helps. The 10.5 pF of MIM on VF is 150 ohm at 100 MHz, and a MIM capacitor large enough to matter would take several times the block's area.
+
+A thin-oxide NMOS capacitor holds about 12.5 fF/um2 against 1.5 fF/um2 for cap_cmim. The rail now carries 50 pF of it (dg_replica_rail, 200 fingers of 10 um by 2 um, so that the channel's own resistance leaves its corner far above 100 MHz). The table below gives the hd3 bench at the codes that the sign-off run had picked, on the committed circuits with the extracted BQ2 and the capacitor added.
+
+| Corner | Code | Before (dBc) | With 50 pF of MOS capacitance (dBc) |
+|---|---|---|---|
+| typ | 6 | -39.8 | -44.9 |
+| slow_cold | 3 | -40.0 | -44.3 |
+| slow_hot | 3 | -41.9 | -46.4 |
+| fast_cold | 10 | -38.1 | -43.3 |
+
+With the capacitor the stab deck gave a rail margin of 63.4 degrees at typ and 54.8 at fast_cold (64.6 and more before), the psr deck -10.4 dB of VF ripple against VDD at typ, and the startup deck 1.48 us at slow_cold, so the regulator's rows still hold. The capacitor's gate leakage is 0.11 uA at ss, -20 C.
