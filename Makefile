@@ -12,6 +12,7 @@ export DG_EXTRACTED := build/pex
 
 # rtl.mk has rules of its own, so the default goal is named here
 .DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
 include rtl/rtl.mk
 
 .PHONY: all deps pulse check test signoff headroom review crossings mismatch plots layout pex clean
@@ -64,15 +65,22 @@ plots: deps rtl pex
 # -----------------------------------------------------------------------------
 # Layout of the closed-loop biquad, written to build/layout
 # -----------------------------------------------------------------------------
-layout:
+GDS := build/layout/dg_bq2.gds
+PEX := build/pex/dg_bq2.spice
+
+layout: $(GDS)
+
+$(GDS): layout/dg_bq2.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/dg_bq2.py
 
 # Magic's extraction through signoff, then its small internal couplings
 # lumped (layout/lump_pex.py); both configurations simulate build/pex
-pex: layout
+pex: $(PEX)
+
+$(PEX): $(GDS) layout/extract.toml layout/lump_pex.py circuits/dg_bq2.spice circuits/dg_gm.spice circuits/dg_cm.spice circuits/dg_capbank.spice
 	$(SIGNOFF) extract layout/extract.toml dg_bq2
 	@mkdir -p build/pex
-	$(PYTHON) layout/lump_pex.py build/extracted/dg_bq2.spice build/pex/dg_bq2.spice
+	$(PYTHON) layout/lump_pex.py build/extracted/dg_bq2.spice $@
 
 # -----------------------------------------------------------------------------
 # Set-up

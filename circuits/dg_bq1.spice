@@ -5,8 +5,8 @@
 *   C2 dv2/dt = g21 v1
 * G = 4 units gives 389 MHz on about 430 fF per side at code 7. Q is
 * G/gd sqrt(C1/C2): gd = 6 units, the cells' output conductance and C1
-* about 10 % over C2 make 0.60 with the cells' excess phase, set by the
-* pair's magnitude fit inside the channel (389.4 MHz, Q 0.607 at typ).
+* about 8 % over C2 make 0.60 with the cells' excess phase, set by the
+* pair's magnitude fit inside the channel (389.3 MHz, Q 0.600 at typ).
 
 .subckt dg_bq1 inp inn outp outn fbp fbn c0 c1 c2 c3 vf vss
 
@@ -50,10 +50,10 @@ xcm2d outp outn vf vss dg_cm
 * each lsb is 4.33 % of its node at code 7, and each fixed part tops the
 * node's own gates, drains and wire up to 0.697 of it, so C1/C2 holds at
 * every code
-xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.52u
-xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.52u
-xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.24u
-xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.24u
+xa1p v1p  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.32u
+xa1n v1n  vss c0 c1 c2 c3 vss dg_capbank cu=3.71u cf=8.32u
+xa2p outp vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.6u
+xa2n outn vss c0 c1 c2 c3 vss dg_capbank cu=3.533u cf=4.6u
 
 * rail decoupling
 xdf1 vf vss cap_cmim w=26u l=26u

@@ -37,7 +37,7 @@ SWITCH_L    = 0.13
 LOWER_ROW = [
     ("gm",   "g0",   9, "inn",  "inp",  "xp",   "xn"),
     ("gm",   "g7",   2, "f7p",  "f7n",  "xp",   "xn"),
-    ("gm",   "g2",   5, "xn",   "xp",   "v1p",  "v1n"),
+    ("gm",   "g2",   4, "xn",   "xp",   "v1p",  "v1n"),
     ("gm",   "g4",   4, "f4p",  "f4n",  "v1p",  "v1n"),
     ("gm",   "g3",   2, "v1n",  "v1p",  "outp", "outn"),
     ("cm",   "cm2",  2, "outp", "outn"),
@@ -45,10 +45,10 @@ LOWER_ROW = [
 ]
 UPPER_ROW = [
     ("gm",   "g0",   6, "inn",  "inp",  "xp",   "xn"),
-    ("res",  "rx",   1, 4.0,    2.1,    "xp",   "xn",  "ref"),
+    ("res",  "rx",   1, 4.0,    2.72,   "xp",   "xn",  "ref"),
     ("gm",   "g7",   2, "f7p",  "f7n",  "xp",   "xn"),
-    ("gm",   "g2",   5, "xn",   "xp",   "v1p",  "v1n"),
-    ("res",  "r1",   1, 2.0,    7.47,   "v1p",  "v1n", "ref"),
+    ("gm",   "g2",   4, "xn",   "xp",   "v1p",  "v1n"),
+    ("res",  "r1",   1, 2.0,    7.7,    "v1p",  "v1n", "ref"),
     ("cm",   "cm1",  1, "v1p",  "v1n"),
     ("gm",   "g3",   2, "v1n",  "v1p",  "outp", "outn"),
     ("cm",   "cm2",  2, "outp", "outn"),
@@ -57,8 +57,8 @@ UPPER_ROW = [
 
 # Trim arrays above the upper row: node p and n, unit and fixed part
 ARRAYS = [
-    ("v1p",  "v1n",  2.9,   1.145),
-    ("outp", "outn", 3.0,   1.145),
+    ("v1p",  "v1n",  3.0,   1.145),
+    ("outp", "outn", 3.3,   1.145),
 ]
 
 # Units of one side's array, top row first, from the outer column inward:
@@ -410,12 +410,13 @@ def switch(cell, at, y, fingers, collector, gate, vss):
 
     # gate bar
     last = x0 + 0.47 + 0.51 * (fingers - 1)
-    box("GatPoly", x0 + 0.2, y + 1.18, max(last, x0 + 0.6), y + 1.48)
-    box("Cont", x0 + 0.32, y + 1.25, x0 + 0.48, y + 1.41)
-    box("Metal1", x0 + 0.25, y + 1.18, x0 + 0.65, y + 1.48)
-    via(cell, at(x0 + 0.4), y + 1.33, "Metal1", "Metal2")
-    box("Metal2", gate, y + 1.14, x0 + 0.4, y + 1.52)
-    via(cell, at(gate), y + 1.33, "Metal2", "Metal3", pads=False)
+    bar = y + SWITCH_W + 0.18
+    box("GatPoly", x0 + 0.2, bar, max(last, x0 + 0.6), bar + 0.3)
+    box("Cont", x0 + 0.32, bar + 0.07, x0 + 0.48, bar + 0.23)
+    box("Metal1", x0 + 0.25, bar, x0 + 0.65, bar + 0.3)
+    via(cell, at(x0 + 0.4), bar + 0.15, "Metal1", "Metal2")
+    box("Metal2", gate, bar - 0.04, x0 + 0.4, bar + 0.34)
+    via(cell, at(gate), bar + 0.15, "Metal2", "Metal3", pads=False)
 
     # sources to the tap below, then to vss
     place(cell, device("ptap1", w=width, l=0.4), at(SWITCH_X) if mirrored else at(x0), y - 1.0)
@@ -425,11 +426,12 @@ def switch(cell, at, y, fingers, collector, gate, vss):
     via(cell, at(vss), y - 0.8, "Metal1", "Metal3")
 
     # drains
+    drain = y + SWITCH_W / 2
     for k in range(1, fingers + 1, 2):
-        via(cell, at(x0 + 0.15 + 0.51 * k), y + 0.5, "Metal1", "Metal2", pads=False)
-    box("Metal2", x0 + 0.15 + 0.51, y + 0.3, collector, y + 0.7)
-    via(cell, at(collector), y + 0.5, "Metal2", "Metal3", pads=False)
-    return y + 0.5
+        via(cell, at(x0 + 0.15 + 0.51 * k), drain, "Metal1", "Metal2", pads=False)
+    box("Metal2", x0 + 0.15 + 0.51, drain - 0.15, collector, drain + 0.15)
+    via(cell, at(collector), drain, "Metal2", "Metal3", pads=False)
+    return drain
 
 
 def runs(row):
@@ -553,12 +555,12 @@ def array_pair(unit, fixed):
             middle = (min(exits[bit]) + max(exits[bit])) / 2
             drain_y = min(free, key=lambda g: abs(g - middle))
             free.remove(drain_y)
-            y = drain_y - 0.5
+            y = drain_y - SWITCH_W / 2
             gate = GATE_X - int(bit) * LINE_STEP
             switch(cell, at, y, 2 ** int(bit), collectors[bit], gate, VSS_X)
             ys = exits[bit] + [drain_y]
             box(side, "Metal3", collectors[bit] - 0.15, min(ys) - 0.15, collectors[bit] + 0.15, max(ys) + 0.15)
-            rect(cell, "Metal3", at(gate) - LINE_W / 2, stack_y, at(gate) + LINE_W / 2, y + 1.48)
+            rect(cell, "Metal3", at(gate) - LINE_W / 2, stack_y, at(gate) + LINE_W / 2, y + SWITCH_W + 0.48)
             terminals.append((f"c{bit}", at(gate), stack_y))
             tops.append(y - 0.65)
         rect(cell, "Metal3", at(VSS_X) - LINE_W / 2, stack_y, at(VSS_X) + LINE_W / 2, max(tops))
