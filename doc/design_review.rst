@@ -33,7 +33,7 @@ The plan was reviewed before any design work, and reviewed again later by readin
      - 50 ps firing edges drove the TIA and BQ2 far outside their linear range.
      - high
      - Each injector array is fed through an rppd, so the charge arrives with a time constant near 1 ns that scales with the trim.
-     - make review: amplitude at half VINJ over full VINJ for the 16 codes, which must be 0.5 within 2 %. 0.5055 to 0.5105 at typ, outside the 2 % window by 0.1 % at its worst code, and listed in signoff/pending
+     - make review: amplitude at half VINJ over full VINJ for the 16 codes, which must be 0.5 within 2 %. 0.5055 to 0.5105 at typ on the first cut, outside the window by 0.1 % at its worst code; 0.5034 to 0.5072 at typ on commit 49a1318 (benches/review.py as `make review` runs it, 2026-12-21 04:02 UTC), met
      - typ
    * - R4
      - A test pin on OUTP and OUTN adds 0.3 to 1 pF, which moves the real pole and the trim.
@@ -45,7 +45,7 @@ The plan was reviewed before any design work, and reviewed again later by readin
      - Timing from the STROBE edge included pads and switches that the trim does not scale.
      - medium
      - Peak time runs from the pulse's own leading half-maximum crossing to its peak.
-     - make review: one sweep without and one with 300 ps added on the firing path. 360 ps added on the firing path moved every pulse by 362 ps and left the pick at code 2. The tester's own tests add 0.5 ns to every pulse of a synthetic sweep and must get the same code.
+     - make review: one sweep without and one with 300 ps added on the firing path. 360 ps added on the firing path moved every pulse by 362 ps and left the pick at code 2 on the first cut; on commit 49a1318 (benches/review.py, 2026-12-21 04:02 UTC) 358 ps moved every pulse by 356 ps and left the pick at code 6. The tester's own tests add 0.5 ns to every pulse of a synthetic sweep and must get the same code.
      - typ
    * - R6
      - No gate length closed headroom and node capacitance together at ss, -20 C, 1.14 V with low rppd.
@@ -115,61 +115,61 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
      - BQ2's outer feedback sensed V2 and drove V1, in parallel with the inner feedback, so BQ2 was a plain biquad.
      - high
      - dg_bq2 is the closed loop of the architecture's section 4.1: g0 into the summing node X (rppd loads to a trip-point reference), g2 from X to V1, g4 from V2 into V1, g7 from V2 into X, kb = 0.37. g4 and g7 take their inputs from their own ports, joined to V2 at the top level.
-     - The loop bench breaks at g4's ports (inner, with g7 held open), at g7's ports (outer) and at both (all feedback) by double injection: in the sign-off run of 2026-12-20 23:09 UTC, on BQ2's extracted layout, the inner break kept 58.0 to 61.3 degrees, the outer break peaked at -8.4 to -8.9 dB and never crossed, and the all-feedback break gave 51.7 to 54.9 degrees (pm_deg) over the four corners. BQ2 alone on its extracted layout, codes 0 and 15: 50.8 to 54.0 degrees (signoff/bq2.toml, SIGNOFF PASS). benches/bq2.py fits BQ2 alone at codes 0, 7 and 15 (R10).
+     - The loop bench breaks at g4's ports (inner, with g7 held open), at g7's ports (outer) and at both (all feedback) by double injection: in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC), on BQ2's extracted layout, the inner break kept 58.7 to 61.9 degrees, the outer break peaked at -8.4 to -8.9 dB and never crossed, and the all-feedback break gave 52.1 to 55.2 degrees (pm_deg) over the four corners. BQ2 alone on its extracted layout, codes 0 and 15: 50.9 to 53.9 degrees (signoff/bq2.toml, SIGNOFF PASS). benches/bq2.py fits BQ2 alone at codes 0, 7 and 15 (R10).
      - fixed
    * - R10
      - The margin row hid an over-damped pair (Q 0.79 at 57 to 61 degrees).
      - high
      - BQ2 alone is held to Q 0.94 within 5 % and to its f0 within 5 % at codes 0, 7 and 15, as rows of the project's configuration (bq2_q, bq2_f0).
-     - benches/bq2.py on the extracted layout in the sign-off run of 2026-12-20 23:09 UTC: Q within 1.9 to 3.9 % of 0.94 (met); f0 14.8 to 21.5 % off at code 0 or 15 (missed, in signoff/pending), because the drawn block leaves room for only a small array. At code 7, typ, BQ2 sits at 533 MHz against 539.5 (run outside sign-off)
-     - Q met, f0 open
+     - benches/bq2.py on the extracted layout in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q within 1.7 to 4.1 % of 0.94 (met); f0 within 0.95 to 4.38 % at typ and the slow corners (met) and 9.34 % off at code 0 at fast_cold (missed, in signoff/pending), because the cells and wiring still fill most of v1 and v2 there. At code 7, typ, BQ2 sits at 537.8 MHz against 539.5
+     - Q met, f0 open at fast_cold
    * - R11
      - Sections off target (BQ2 632 MHz and Q 0.79, BQ1 515 MHz and Q 0.57, real pole 466 MHz against a TIA pole of 712 MHz), so the trim landed low and the fast transistors with slow passives ran out of codes.
      - high
      - Every array's lsb is 4.33 % of its node at code 7 and its fixed part 0.697 of it, each node measured; BQ1 was set by its magnitude fit; the real pole was refitted to 356 MHz against the TIA's roll-off and against the faster stopband fall that the cells' own poles give BQ1 and the real pole (with those two sections at their ideal responses and the TIA as measured, the refit alone is 394 MHz); rows hold the -6, -12 and -20 dB ratios, the picked code and the landing at 27 C and 1.20 V.
-     - ac bench in the sign-off run of 2026-12-20 23:09 UTC: f-6/f3 1.373 to 1.416 (met), f-12/f3 1.854 to 1.991 and f-20/f3 2.361 to 2.593 (missed at the slow corners), codes 6, 3, 3 and 10 (met), landing 256.4 to 284.0 MHz (missed). The section fit of benches/review.py at typ, code 7, with BQ2's schematic gave BQ1 389.4 MHz and Q 0.607, the real pole 357.6 MHz, and the three ratios within 0.4 %. The misses come from the drawn BQ2's range (design note on the drawn BQ2 inside the channel)
+     - ac bench in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): bandwidth 252.2 to 265.3 MHz (met), f-6/f3 1.402 to 1.414 and f-12/f3 1.939 to 1.978 (met), f-20/f3 2.497 at slow_cold (missed) and 2.559 to 2.568 elsewhere, codes 6, 4, 4 and 10 (met), landing 254.8 to 262.2 MHz (missed at typ and the slow process, one code fast). A section fit at 27 C and 1.20 V at typ and code 7 gave BQ1 389.3 MHz and Q 0.600, the real pole 357.6 MHz, and the channel at 250.4 MHz, but the test pulse there peaks about 21 ps after the nominal time (design note on BQ1 off its target, section 4)
      - open
    * - R12
      - HD3 of -37.5 to -40.4 dBc at the four corners, from BQ1's input cells at 82 mV a side.
      - high
      - Level plan: the TIA makes 0.8 kohm and the real pole gives back a gain of 1.37, so the filter's cell inputs carry about 60 mV a side at 150 mV of output.
-     - hd3 bench in the sign-off run of 2026-12-20 23:09 UTC: -39.8, -39.9, -41.9 and -38.1 dBc at typ, slow_cold, slow_hot and fast_cold (missed). With the first cut's BQ2 the level plan gave -43.7 and -41.9 dBc at typ and fast_cold. The closed loop's HD3 comes from ripple on VF through X's rppd loads (design note on HD3 of the closed-loop biquad)
-     - open
+     - hd3 bench in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): -44.8, -44.3, -46.5 and -43.2 dBc at typ, slow_cold, slow_hot and fast_cold (met, and within the -43 dBc design target). The closed loop's HD3 had come from ripple on VF through X's rppd loads, which 50 pF of MOS capacitance on VF now holds down (design note on HD3 of the closed-loop biquad)
+     - fixed
    * - R13
      - VF carried up to 8.4 dB more ripple than VDD near 18.6 MHz, and VT sat 45 to 52 mV below VF.
      - medium
      - The error amplifiers' output stages are PMOS on VDD, so the Miller capacitor ties the pass gates to VDD above the crossover. VT has its own loop, which holds a slice of the TIA inverter on the filter's trip point.
-     - benches/psr.sp prints the largest ripple of VF and VT over VDD from 1 kHz to 1 GHz (rows vf_supply_rejection and vt_supply_rejection, at most 0 dB): VF -5.8 to -9.0 dB and VT -3.2 to -6.6 dB over the four corners in the sign-off run of 2026-12-20 23:09 UTC (met). The stab deck's replica row: 64.6 to 78.8 degrees (met). A planted fault returns the compensation capacitor to vss and must fail the VF row.
+     - benches/psr.sp prints the largest ripple of VF and VT over VDD from 1 kHz to 1 GHz (rows vf_supply_rejection and vt_supply_rejection, at most 0 dB): VF -5.4 to -10.8 dB and VT -3.2 to -6.6 dB over the four corners in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC) (met). The stab deck's replica row: 54.4 to 73.3 degrees (met), with the MOS capacitance of R12 on VF. A planted fault returns the compensation capacitor to vss and must fail the VF row.
      - fixed
    * - R14
      - A wider TIA lowers its own pole through the gate-drain capacitance across RF.
      - high
      - The TIA is 400 um a side (115 um NMOS, 285 um PMOS) with RF near 490 ohm, and the real pole is refitted against its roll-off.
-     - stab bench in the sign-off run of 2026-12-20 23:09 UTC: TIA margin 78.1 to 80.0 degrees (met). The section fit at typ put the TIA's own -3 dB point at 1.18 GHz, and the real pole's refit holds the ratios at typ
+     - stab bench in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): TIA margin 77.7 to 79.6 degrees (met). The section fit at typ put the TIA's own -3 dB point at 1.22 GHz, and the real pole's refit holds the ratios at typ
      - fixed
    * - R15
      - A fixed damping gave Q 1.04 at code 0 and 0.89 at code 15.
      - high
      - BQ2's arrays are tilted (V1's lsb a larger share of its node than V2's), so the ideal Q falls toward code 0, where the fixed cell poles lift it most. A switched part of G1 could only add conductance as the code rises, the wrong direction.
-     - benches/bq2.py in the sign-off run of 2026-12-20 23:09 UTC: Q at codes 0, 7 and 15 within 3.9 % of 0.94 at every corner, on the extracted layout (met)
+     - benches/bq2.py in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q at codes 0, 7 and 15 within 4.1 % of 0.94 at every corner, on the extracted layout (met)
      - fixed
    * - R16
      - Common-mode cells at X would pull its pole down to 3.8 f0.
      - medium
      - X is loaded by an rppd from each side to a reference of self-connected units, with no cell on X. The schematic puts X's pole at 8.4 f0.
-     - On the schematic X's pole is at 8.4 f0 (CX 238 fF against GX of 6.7 mS). The drawn x node adds about 58 fF a side and 4 fF between the sides, which puts the pole near 6.5 f0 by the same arithmetic; the margins and Q of R9 and R15 are taken on that layout, and the noise bench gave 0.53 to 0.70 mV (met)
+     - With g2 of 8 units and GX scaled with it, X's pole is at 7.4 f0 on the schematic (CX 216 fF against GX of 5.4 mS). The drawn x node adds about 55 fF a side, which puts the pole near 5.8 f0 by the same arithmetic; the margins and Q of R9 and R15 are taken on that layout, and the noise bench gave 0.52 to 0.67 mV (met) in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC)
      - fixed on the schematic, lower on the layout
    * - R17
      - The outer break has no crossover.
      - medium
      - A break that never crosses 0 dB prints its peak gain, held to -3 dB or less by the row bq2_outer_loop; pm_deg is the smallest margin of the breaks that cross, and the all-feedback break must cross.
-     - tests/test_loop.py runs the three breaks in ngspice on a linear network of known loop gains, one of which never crosses; tests/test_loops.py checks the double injection against known loops and ngspice's signs. In the sign-off run of 2026-12-20 23:09 UTC the outer break peaked at -8.4 to -8.9 dB (row bq2_outer_loop, met)
+     - tests/test_loop.py runs the three breaks in ngspice on a linear network of known loop gains, one of which never crosses; tests/test_loops.py checks the double injection against known loops and ngspice's signs. In the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC) the outer break peaked at -8.4 to -8.9 dB (row bq2_outer_loop, met)
      - fixed
    * - R18
      - Output offset of 10.3 mV (sigma) over ten seeds at typ.
      - medium
      - Recorded by `make mismatch`, with the bandwidth at the picked code, the transimpedance and BQ2's Q; the specification sets no offset limit.
-     - make mismatch on 2026-12-20 at 23:37 UTC (doc/mismatch.md): output offset -18.3 to +21.9 mV over eight seeds (15.8 mV sample sigma), larger than the first cut's, f3 259.1 to 274.7 MHz at the picked codes, BQ2's Q 0.871 to 0.979 at code 7
+     - make mismatch from 2026-12-21 04:01 to 04:23 UTC on commit 49a1318 (doc/mismatch.md): output offset -25.7 to +8.1 mV over eight seeds (10.9 mV sample sigma), about the first cut's, f3 248.7 to 259.4 MHz at the picked codes 4 to 6, BQ2's Q 0.852 to 0.975 at code 7
      - recorded
 
 4 Budgets

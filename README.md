@@ -27,11 +27,11 @@ The block sizes are listed below.
 | Block | Transconductors | Node capacitance at code 7 | Target at code 7 |
 |---|---|---|---|
 | TIA | 115 um NMOS and 285 um PMOS a side, RF near 490 ohm | | 0.8 kohm, loop gain near 8.8 |
-| BQ2 | g0 15, g7 4, g2 10, g4 4, g3 4 units; GX and G1 rppd | drawn, see below | 538.2 MHz, Q 0.94 |
+| BQ2 | g0 15, g7 4, g2 8, g4 4, g3 4 units; GX and G1 rppd | drawn, see below | 538.2 MHz, Q 0.94 |
 | BQ1 | gin 4, g21 4, gfb 4, gd 6 units | about 430 fF a side | 389.2 MHz, Q 0.60 |
 | RPOLE | gin 6, gl 4 units | about 445 fF a side, 150 fF of it the load | 356 MHz, refitted against the TIA's roll-off |
 
-BQ2 is drawn by one klayout.db script (layout/dg_bq2.py, `make layout`), with common-centroid unit capacitors and dummy rings in its arrays and mirrored differential halves. Its area is 16,889 um2 (signoff's dg_bq2.area_um2 in the run of section 2.2).
+BQ2 is drawn by one klayout.db script (layout/dg_bq2.py, `make layout`), with common-centroid unit capacitors and dummy rings in its arrays and mirrored differential halves. Its area is 18,185 um2 (signoff's dg_bq2.area_um2 in the run of section 2.2).
 
 ![BQ2 layout](doc/plots/bq2_layout.png)
 
@@ -45,22 +45,22 @@ The table lists every row of the specification's limits with its figure at each 
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|
-| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.81 | 61.31 | 60.37 | 59.21 | met |
-| -3 dB bandwidth (MHz) | 230 to 270 | 267.1 | 290.7 | 274.8 | 262.0 | missed at the slow corners, pending |
-| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -39.83 | -39.98 | -41.90 | -38.13 | missed, pending |
-| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.607 | 0.615 | 0.703 | 0.527 | met |
-| closed-loop biquad phase margin in the channel (deg) | at least 50 | 54.4 | 51.7 | 54.9 | 53.8 | met |
-| closed-loop biquad alone, extracted layout, codes 0 and 15 (deg) | at least 50 | 53.3 | 50.8 | 54.0 | 52.6 | met (signoff/bq2.toml) |
-| supply power (mW) | at most 12 | 4.53 | | | | met (typ only) |
-| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 95.4 to 116.6 | | | | missed, pending |
-| test-mode peak time, smallest step (ps) | at least 1 | 22.4 | 28.3 | 28.3 | 18.0 | met |
-| pulse shape error, typ row (%) | at most 3 | 2.31 | | | | met |
-| pulse shape error, every corner (%) | at most 3 | 2.31 | 4.36 | 2.78 | 1.99 | missed at slow_cold, pending |
-| TIA loop phase margin (deg) | at least 45 | 79.6 | 77.9 | 79.8 | 79.4 | met |
-| BQ1 loop phase margin (deg) | at least 45 | 72.1 | 68.9 | 72.0 | 72.2 | met |
-| common-mode loop phase margin (deg) | at least 45 | 80.3 | 77.9 | 80.7 | 79.6 | met |
-| rail regulator loop phase margin (deg) | at least 45 | 69.6 | 78.8 | 75.4 | 64.6 | met |
-| start-up (us) | at most 2 | 1.05 | 1.48 | 1.23 | 0.94 | met |
+| transimpedance at 10 MHz (dBohm) | 58.5 to 61.5 | 59.82 | 61.33 | 60.40 | 59.20 | met |
+| -3 dB bandwidth (MHz) | 230 to 270 | 262.2 | 265.3 | 252.2 | 260.0 | met |
+| HD3 at 50 MHz, 150 mV peak (dBc) | at most -40 | -44.84 | -44.31 | -46.46 | -43.23 | met |
+| integrated output noise, .noise estimate (mV rms) | at most 0.8 | 0.596 | 0.586 | 0.671 | 0.518 | met |
+| closed-loop biquad phase margin in the channel (deg) | at least 50 | 54.6 | 52.1 | 55.2 | 54.0 | met |
+| closed-loop biquad alone, extracted layout, codes 0 and 15 (deg) | at least 50 | 52.6 | 50.9 | 53.9 | 53.3 | met (signoff/bq2.toml) |
+| supply power (mW) | at most 12 | 4.48 | | | | met (typ only) |
+| test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 89.3 to 110.1 | | | | missed, pending |
+| test-mode peak time, smallest step (ps) | at least 1 | 26.5 | 33.0 | 33.0 | 21.5 | met |
+| pulse shape error, typ row (%) | at most 3 | 2.07 | | | | met |
+| pulse shape error, every corner (%) | at most 3 | 2.07 | 1.98 | 0.72 | 1.58 | met |
+| TIA loop phase margin (deg) | at least 45 | 79.4 | 77.7 | 79.6 | 79.2 | met |
+| BQ1 loop phase margin (deg) | at least 45 | 72.6 | 69.5 | 72.6 | 72.5 | met |
+| common-mode loop phase margin (deg) | at least 45 | 80.3 | 77.8 | 80.7 | 79.5 | met |
+| rail regulator loop phase margin (deg) | at least 45 | 63.0 | 73.3 | 72.6 | 54.4 | met |
+| start-up (us) | at most 2 | 1.05 | 1.48 | 1.23 | 0.96 | met |
 | dynamic range, model (dB, stretch) | at least 46 | | | | | model not built |
 | model against transistors, bandwidth (%) | at most 5 | | | | | model not built, pending |
 | logic bench, route, setup and hold | | | | | | logic bench and flow not built, pending |
@@ -69,26 +69,26 @@ The project's own rows are listed below.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | State |
 |---|---|---|---|---|---|---|
-| f-6/f3 | 1.369 to 1.453 | 1.405 | 1.373 | 1.387 | 1.415 | met |
-| f-12/f3 | 1.931 to 2.051 | 1.953 | 1.853 | 1.895 | 1.991 | missed at the slow corners, pending |
-| f-20/f3 | 2.528 to 2.684 | 2.529 | 2.361 | 2.434 | 2.592 | missed at the slow corners, pending |
-| trim code picked | 2 to 13 (6 to 9 at typ) | 6 | 3 | 3 | 10 | met |
-| bandwidth at 27 C and 1.20 V after the trim (MHz) | 242.5 to 257.5 | 267.1 | 284.6 | 284.6 | 256.8 | missed, pending |
-| VF ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -8.95 | -5.80 | -8.50 | -8.80 | met |
-| VT ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -6.58 | -3.23 | -6.18 | -6.51 | met |
-| BQ2 alone, Q error at codes 0, 7, 15 (%) | at most 5 | 2.05 | 3.89 | 2.89 | 1.86 | met |
-| BQ2 alone, f0 error at codes 0, 7, 15 (%) | at most 5 | 17.8 | 16.0 | 14.8 | 21.5 | missed, pending |
-| BQ2 outer loop, peak gain (dB) | at most -3 | -8.70 | -8.36 | -8.92 | -8.47 | met |
+| f-6/f3 | 1.369 to 1.453 | 1.414 | 1.402 | 1.413 | 1.412 | met |
+| f-12/f3 | 1.931 to 2.051 | 1.978 | 1.939 | 1.972 | 1.974 | met |
+| f-20/f3 | 2.528 to 2.684 | 2.568 | 2.497 | 2.559 | 2.561 | missed at slow_cold, pending |
+| trim code picked | 2 to 13 (6 to 9 at typ) | 6 | 4 | 4 | 10 | met |
+| bandwidth at 27 C and 1.20 V after the trim (MHz) | 242.5 to 257.5 | 262.2 | 260.2 | 260.2 | 254.8 | missed at typ and the slow process, pending |
+| VF ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -10.34 | -5.43 | -8.45 | -10.77 | met |
+| VT ripple over VDD, 1 kHz to 1 GHz (dB) | at most 0 | -6.58 | -3.24 | -6.19 | -6.51 | met |
+| BQ2 alone, Q error at codes 0, 7, 15 (%) | at most 5 | 2.51 | 4.08 | 3.79 | 1.69 | met |
+| BQ2 alone, f0 error at codes 0, 7, 15 (%) | at most 5 | 4.38 | 2.37 | 0.95 | 9.34 | missed at fast_cold, pending |
+| BQ2 outer loop, peak gain (dB) | at most -3 | -8.71 | -8.37 | -8.89 | -8.50 | met |
 
 Power is taken from the supply current of the pulse transient at 1.20 V and excludes the sequencer's own supply. Noise is an estimate from .noise with the injector idle.
 
-The misses have one cause. BQ2 was sized on its schematic, and its drawn layout adds wiring and, for every switched-off bit, the bottom plate's capacitance, which leaves room for only a small array. BQ2 then moves from 636 to 455 MHz over the codes at typ (benches/bq2.py in the run of section 2.2) against 774 to 401 MHz for the other sections, so the slow corners, which pick low codes, see BQ2 slow and the tester lands the filter too fast. The drawn BQ2 must be re-sized at a higher impedance level and redrawn. HD3 has a cause of its own, ripple on VF at twice the signal frequency through BQ2's rppd loads on X. Both are described, with the attempts made, in doc/notes (the drawn BQ2 inside the channel, BQ2's trim range on the layout, HD3 of the closed-loop biquad).
+Two causes remain behind the misses. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 21 ps after the tester's nominal time, so the trim picks the code above and lands 4 to 5 % fast at typ and for the slow process. The drawn BQ2's cells and wiring still fill most of its nodes at code 0, so it is 9.3 % slow there at fast_cold. The design notes on the trim array drawn in blocks, on BQ2's trim range on the redrawn arrays and on BQ1 off its target give the attempts. HD3 was set by ripple on VF at twice the signal frequency, which 50 pF of MOS capacitance on the rail now holds down (design note on HD3 of the closed-loop biquad).
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from the sign-off in one run of `.ci/run` on a clean clone of commit 4bd3b66, with a copy of shared/ beside it, on 2026-12-20 from 23:56 to 2026-12-21 00:33 UTC: `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every row that failed listed in signoff/pending. The same run made the pulse bench's table at typ and passed 235 tests. An earlier run of both configurations (2026-12-20 23:09 to 23:47 UTC, commit 194ab5d, before the TIA's feedback rppd was shortened by 4 % to centre the transimpedance) gave nearly the same figures; those that the change moved were the transimpedance (61.69 dBohm at slow_cold before it), the test-mode amplitude (99.6 to 121.6 mV) and the shape error (2.24 % at typ and 4.28 % at slow_cold).
+The figures of section 2.1 come from `make check` on commit 49a1318 on 2026-12-21 from 03:38 to 03:59 UTC: 244 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` listed as failed only the rows of signoff/pending, apart from four pending rows that no longer failed and were then removed.
 
-`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10 and every loop margin and start-up time holds; the bandwidth, HD3 and test-mode amplitude miss at several of them for the two causes above, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -18.3 to +21.9 mV (15.8 mV sample sigma). The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 00:10 UTC, which ran the pulse and ac benches at typ with the trim on the circuits of commit 4bd3b66 and BQ2's extracted layout.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 04:02 UTC, which ran the pulse and ac benches at typ with the trim (code 6) on the circuits of commit 49a1318 and BQ2's extracted layout.
 
 ![Pulse response at typ](doc/plots/pulse_typ.png)
 
@@ -119,16 +119,16 @@ Each bench can also be run alone, for example `DG_EXTRACTED=build/pex python3 be
 
 ## 5 Run times
 
-The times below were measured on this machine (8 cores) on the present circuits, with BQ2's extracted layout. The sweep and the bench runs are over their budgets, which stand as open items in signoff/pending.
+The times below were measured on this machine (8 cores) on the present circuits, with BQ2's extracted layout. The sweep and the bench runs are over their budgets, which stand as an open item in signoff/pending.
 
 | Run | Measured | Budget |
 |---|---|---|
-| one test-mode sweep of 16 codes (280 ns transient) | 84 to 96 s of CPU at typ, in runs outside sign-off | 40 s |
-| one bench run with its trim (one to five sweeps) and its measurement | about 2 to 8 minutes | 90 s |
-| whole `signoff run signoff/channel.toml` in .ci/run, 8 cores, its first quarter beside two jobs of `make crossings` | 27.6 minutes | 30 minutes |
-| whole `signoff run signoff/bq2.toml` in .ci/run | 1.6 minutes | |
-| `.ci/run` on a clean clone (installs, the main job, tests and both sign-off runs) | 33.9 minutes | 30 minutes, and 120 minutes for CI |
-| `python3 -m pytest -q tests`, 235 tests | about 25 s | |
+| one test-mode sweep of 16 codes (280 ns transient) | about 63 s of CPU at typ (design note on sweep CPU, section 5) | 40 s |
+| one bench run with its trim (two or three sweeps) and its measurement | about 2 to 4 minutes | 90 s |
+| whole `signoff run signoff/channel.toml`, 8 cores | 19.2 minutes (`make check` of section 2.2) | 30 minutes |
+| whole `signoff run signoff/bq2.toml` | 1.4 minutes | |
+| `make check` (tests and both sign-off runs) | 20.9 minutes | |
+| `python3 -m pytest -q tests`, 244 tests | about 26 s | |
 
 ## 6 Tools and packages
 

@@ -23,3 +23,7 @@ The third is in the design. Its locked row of the drawn block alone is met (50.8
 ## 4 Next step
 
 BQ2 must be re-sized at a higher impedance level, so that the units and the drawn wiring stay within 0.697 of each node at code 7, and then redrawn, and the same rail effect that sets its HD3 (design note on HD3 of the closed-loop biquad) can be taken out in the same pass by loading X with units. The array layout's bottom-plate tracks are the largest single part of the added capacitance and come first.
+
+## 5 Outcome
+
+The arrays were redrawn in blocks with short bottom plates, and BQ2 was then re-sized with g2 of 8 units and GX scaled with it (design notes on the trim array drawn in blocks and on BQ2's trim range on the redrawn arrays). On that block the sign-off of commit 49a1318 met the bandwidth (252.2 to 265.3 MHz), the shape error (0.72 to 2.07 %) and f-12/f3 at every corner, and BQ2's f0 within 5 % at every corner but fast_cold (9.3 % at code 0). The landing at 27 C and 1.20 V is still one code fast at typ and for the slow process, for the reason given in the design note on BQ1 off its target, section 4.
