@@ -86,7 +86,7 @@ Two causes remain behind the misses. At typ and code 7 the channel is at 250.4 M
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from `make check` on commit 49a1318 on 2026-12-21 from 03:38 to 03:59 UTC: 244 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` listed as failed only the rows of signoff/pending, apart from four pending rows that no longer failed and were then removed.
+The figures of section 2.1 come from `make check` on commit 49a1318 on 2026-12-21 from 03:38 to 03:59 UTC: 244 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` listed as failed only the rows of signoff/pending, apart from four pending rows that no longer failed and were then removed. `.ci/run` on a clean clone of commit af28001 with a copy of shared/ beside it (2026-12-21 04:35 to 04:58 UTC, exit 0) gave the same figures, with `signoff run signoff/bq2.toml` at SIGNOFF PASS and `signoff run signoff/channel.toml` at SIGNOFF OPEN.
 
 `make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 04:02 UTC, which ran the pulse and ac benches at typ with the trim (code 6) on the circuits of commit 49a1318 and BQ2's extracted layout.
 
@@ -128,6 +128,7 @@ The times below were measured on this machine (8 cores) on the present circuits,
 | whole `signoff run signoff/channel.toml`, 8 cores | 19.2 minutes (`make check` of section 2.2) | 30 minutes |
 | whole `signoff run signoff/bq2.toml` | 1.4 minutes | |
 | `make check` (tests and both sign-off runs) | 20.9 minutes | |
+| `.ci/run` on a clean clone (installs, BQ2's extraction, the main job beside the tests and both sign-off runs) | 23.0 minutes | 30 minutes |
 | `python3 -m pytest -q tests`, 244 tests | about 26 s | |
 
 ## 6 Tools and packages
