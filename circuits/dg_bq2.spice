@@ -98,7 +98,8 @@ xg3d  v1n v1p outp outn vf vss dg_gm
 
 * trip-point reference of x and v1
 * Eight self-connected units hold it at the cells' trip point and keep
-* g7's common-mode gain into x at 0.43.
+* g7's common-mode gain into x at 0.36 (extracted block at typ, feedback
+* inputs driven in common mode).
 xrf1  ref ref ref ref vf vss dg_gm
 xrf2  ref ref ref ref vf vss dg_gm
 xrf3  ref ref ref ref vf vss dg_gm
@@ -111,7 +112,7 @@ xdr   ref vss cap_cmim w=26u l=26u
 
 * cells
 * One cell more at either node would leave no room in the array's fixed
-* part, so g4's common-mode gain is 0.72 and g3's 0.66.
+* part, so g4's common-mode gain is 0.57 and g3's 0.66 (same run).
 xcm1a v1p v1n vf vss dg_cm
 xcm2a outp outn vf vss dg_cm
 xcm2b outp outn vf vss dg_cm
@@ -123,8 +124,8 @@ xcm2d outp outn vf vss dg_cm
 * ----------------------------------------------------------------------------
 * The cells and the drawn wiring fill most of each node, so the fixed parts
 * are the smallest MIM that the rules allow (MIM.f) and the units (13.5 and
-* 16.3 fF) put code 7 on target on the extracted layout. The off bits'
-* bottom plates still hold about 14 fF a side, so code 0 stays slow: BQ2
+* 16.3 fF) put code 7 on target on the extracted layout. Bit 3's bottom
+* plate still holds about 14 fF, so code 0 stays slow: BQ2
 * moves from 740 to 407 MHz over the codes at typ, against 774 to 401 MHz.
 * Half-width switches would keep less of an off bit's drain, but their
 * on-resistance leaves a pole and zero near 1.3 GHz that the pair's fit

@@ -119,8 +119,10 @@ xmpt  vt  gt vdd vdd sg13_lv_pmos w=800u l=0.13u ng=40 ad=152p   as=158p   pd=81
 * The class-AB cells draw supply current at twice the signal frequency, and
 * its ripple on VF moves BQ2's gain against its rppd loads on X, which sets
 * HD3. The MOS capacitor adds 50 pF in 200 short fingers, whose channel
-* resistance keeps its corner near 6 GHz.
-xdmf  vss vf  vss vss sg13_lv_nmos w=2000u l=2u ng=200 ad=340p as=343.4p pd=2068u ps=2078.3u
+* resistance keeps its corner near 6 GHz (estimate). It sits on the rail,
+* not in the drawn BQ2, because it is 32 ohm at 100 MHz against well under
+* 1 ohm of VF wiring between them (estimate).
+xdmf  vss vf  vss vss sg13_lv_nmos w=2000u l=2u ng=200 ad=340p as=343.4p pd=2068u ps=2088.7u
 xcf1  vf  vss cap_cmim w=30u l=30u
 xcf2  vf  vss cap_cmim w=30u l=30u
 xcf3  vf  vss cap_cmim w=30u l=30u
