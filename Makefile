@@ -15,7 +15,7 @@ export DG_EXTRACTED := build/pex
 .DELETE_ON_ERROR:
 include rtl/rtl.mk
 
-.PHONY: all deps pulse check test signoff headroom review crossings mismatch plots layout pex clean
+.PHONY: all deps pulse check test signoff headroom review crossings mismatch model-records plots layout pex clean
 
 # -----------------------------------------------------------------------------
 # Main job: the pulse bench at one corner
@@ -55,12 +55,18 @@ crossings: deps rtl pex
 mismatch: deps rtl pex
 	$(PYTHON) benches/records.py mismatch
 
-# datasheet curves: the pulse and ac benches at typ, then the PNG files
+# the model at every code, against level, over a long noise band and under
+# excess phase, written to doc/model.md
+model-records: deps rtl pex
+	$(PYTHON) benches/model_records.py
+
+# datasheet curves: their bench runs into PLOT_RUNS, then the PNG files
+PLOT_RUNS ?= build/plots
+
 plots: deps rtl pex
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) benches/pulse.py --corner typ
-	$(PYTHON) benches/ac.py --corner typ
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/run_benches.py $(PLOT_RUNS)
+	$(PYTHON) doc/plots/make_plots.py $(PLOT_RUNS)
 
 # -----------------------------------------------------------------------------
 # Layout of the closed-loop biquad, written to build/layout

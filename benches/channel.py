@@ -384,16 +384,15 @@ def _nodeset(dump):
 
 
 def run_static(ctx, deck, name):
-    """Run a deck at the corner. Where ngspice finds the operating point only
-    by its transient fallback (seen at slow_cold), that solution is given as a
-    nodeset and a plain Newton operating point must converge from it."""
-    try:
-        return spice.run(deck, ctx.folder, name)
-    except spice.SimulationError as error:
-        if "Transient op" not in str(error) and "source stepping failed" not in str(error):
-            raise
+    """Run a deck at the corner. Its operating point is found first by a
+    run of its own. Where ngspice finds it only by its transient fallback
+    (seen at slow_cold), that solution is given as a nodeset and a plain
+    Newton operating point must converge from it; the fallback then costs
+    one search instead of one for each analysis of the deck."""
     dump = deck.replace(".control\n", ".control\nop\nprint all > opdump.txt\nquit\n", 1)
-    spice.run(dump, ctx.folder, f"{name}_opdump", allow=("Transient op", "stepping failed"))
+    log = spice.run(dump, ctx.folder, f"{name}_opdump", allow=("Transient op", "stepping failed"))
+    if "Transient op" not in log and "source stepping failed" not in log:
+        return spice.run(deck, ctx.folder, name)
     print(f"{name}: operating point by Newton from the transient solution as nodeset")
     deck = deck.replace(".options ", _nodeset(ctx.folder / "opdump.txt") + ".options ", 1)
     return spice.run(deck, ctx.folder, name)

@@ -151,7 +151,7 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
      - A fixed damping gave Q 1.04 at code 0 and 0.89 at code 15.
      - high
      - BQ2's arrays are tilted (V1's lsb a larger share of its node than V2's), so the ideal Q falls toward code 0, where the fixed cell poles lift it most. A switched part of G1 could only add conductance as the code rises, the wrong direction.
-     - benches/bq2.py in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q at codes 0, 7 and 15 within 4.1 % of 0.94 at every corner, on the extracted layout (met)
+     - benches/bq2.py in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q at codes 0, 7 and 15 within 4.1 % of 0.94 at every corner, on the extracted layout (met). ``make model-records`` (doc/model.md, section 1) fits BQ2 inside the modelled channel at all 16 codes at typ: Q 0.963 to 0.972, from the model with its block parameters at code 7
      - fixed
    * - R16
      - Common-mode cells at X would pull its pole down to 3.8 f0.

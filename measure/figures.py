@@ -206,6 +206,17 @@ def crosses_unity(freq, loop_gain):
     return bool(np.max(np.abs(loop_gain)) >= 1)
 
 
+def group_delay_s(freq, response):
+    """-d(phase)/d(omega) of a complex response, at each frequency."""
+    freq, response = np.asarray(freq, dtype=float), np.asarray(response)
+    if freq.ndim != 1 or freq.shape != response.shape or len(freq) < 3:
+        raise ValueError("group delay needs one response value at each of 3 or more frequencies")
+    if not np.all(np.diff(freq) > 0):
+        raise ValueError("frequencies must increase")
+    phase = np.unwrap(np.angle(response))
+    return -np.gradient(phase, 2 * math.pi * freq)
+
+
 def integrated_noise_vrms(freq, density_v_per_rthz, f_lo=1e6, f_hi=10e9):
     freq, density = _sweep(freq, density_v_per_rthz)
     if not f_hi > f_lo:

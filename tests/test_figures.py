@@ -457,3 +457,26 @@ def test_magnitude_pair_fit_refuses_a_single_pole_and_a_short_band():
         figures.fit_pair_magnitude(freq, 1 / (1 + 1j * freq / 1e6), 1e9)
     with pytest.raises(ValueError):
         figures.fit_pair_magnitude(freq, _pair(freq, 389e6, 0.6), 1.1e6)
+
+
+# ----------------------------------------------------------------------------
+# Group delay
+# ----------------------------------------------------------------------------
+
+def test_group_delay_of_a_pure_delay_and_a_pole():
+    freq = np.linspace(1e6, 1e9, 2001)
+    delay = figures.group_delay_s(freq, np.exp(-2j * np.pi * freq * 1.5e-9))
+    assert np.allclose(delay, 1.5e-9, rtol=1e-6)
+    fp = 200e6
+    delay = figures.group_delay_s(freq, 1 / (1 + 1j * freq / fp))
+    expected = 1 / (2 * np.pi * fp) / (1 + (freq / fp) ** 2)
+    assert np.allclose(delay[1:-1], expected[1:-1], rtol=1e-3)
+    # a leading phase is a negative delay
+    assert figures.group_delay_s(freq, np.exp(2j * np.pi * freq * 1e-9))[10] < 0
+
+
+def test_group_delay_refuses_bad_input():
+    with pytest.raises(ValueError):
+        figures.group_delay_s([1e6, 2e6], [1, 1])
+    with pytest.raises(ValueError):
+        figures.group_delay_s([3e6, 2e6, 1e6], [1, 1, 1])

@@ -88,11 +88,11 @@ Two causes remain behind the misses. At typ and code 7 the channel is at 250.4 M
 
 The figures of section 2.1 come from `make check` on commit 49a1318 on 2026-12-21 from 03:38 to 03:59 UTC: 244 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` listed as failed only the rows of signoff/pending, apart from four pending rows that no longer failed and were then removed. `.ci/run` on a clean clone of commit af28001 with a copy of shared/ beside it (2026-12-21 04:35 to 04:58 UTC, exit 0) gave the same figures, with `signoff run signoff/bq2.toml` at SIGNOFF PASS and `signoff run signoff/channel.toml` at SIGNOFF OPEN.
 
-`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` at 2026-12-21 04:02 UTC, which ran the pulse and ac benches at typ with the trim (code 6) on the circuits of commit 49a1318 and BQ2's extracted layout.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
 
-![Pulse response at typ](doc/plots/pulse_typ.png)
+![Transimpedance and group delay at typ](doc/plots/ac_typ.png)
 
-![Transimpedance at typ](doc/plots/ac_typ.png)
+![Output pulse at three corners](doc/plots/pulse_corners.png)
 
 ## 3 Sign-off
 
@@ -112,6 +112,8 @@ Two commands do all the set-up on a fresh machine that has the tools of section 
 | `make review` | the design-review runs outside sign-off (charge linearity, firing delay, each section's fit inside the channel, HD3 by section, BQ2's Q under excess phase) |
 | `make crossings` | the trim, the ac, pulse and hd3 benches and the stab and startup decks at the crossed corners, written to doc/crossings.md |
 | `make mismatch` | eight mismatch seeds at typ, written to doc/mismatch.md |
+| `make model-records` | the model at every code, HD3 against level, the long noise band and BQ2's Q under excess phase, written to doc/model.md |
+| `make plots` | the datasheet's curves: their bench runs, then the PNG files in doc/plots/ |
 | `make layout`, `make pex` | BQ2's layout into build/layout, its extraction into build/pex |
 | `make CORNER=slow_cold pulse` | the main job at another corner |
 
@@ -133,7 +135,7 @@ The times below were measured on this machine (8 cores) on the present circuits,
 
 ## 6 Tools and packages
 
-The benches need ngspice 45 with the OSDI models of the kit, Icarus Verilog for the sequencer in d_cosim, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy. The layout needs KLayout with the kit's PCells, and its checks and extraction come from `signoff` (KLayout's DRC deck, Magic and Netgen). The tests use pytest. `make` installs the Python packages of requirements.txt.
+The benches need ngspice 45 with the OSDI models of the kit, Icarus Verilog for the sequencer in d_cosim and for its testbench, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy. The layout needs KLayout with the kit's PCells, and its checks and extraction come from `signoff` (KLayout's DRC deck, Magic and Netgen). The sequencer's flow needs OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its ihp-sg13g2 platform, OpenROAD, Yosys with read_slang built in, and the Debian packages time and python3-yaml, which .ci/run installs. The tests use pytest, and `make plots` installs matplotlib. `make` installs the Python packages of requirements.txt.
 
 ## 7 Layout of the repository
 
@@ -141,10 +143,12 @@ The benches need ngspice 45 with the OSDI models of the kit, Icarus Verilog for 
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
 | layout/ | the klayout.db script of BQ2 and the lumping of its extraction |
-| rtl/ | the sequencer and code registers in SystemVerilog |
+| rtl/ | the sequencer and code registers in SystemVerilog, and its self-checking testbench in rtl/tb/ |
 | benches/ | ngspice benches and the drivers that trim and measure |
 | measure/ | figures from simulation output and the ideal fifth-order target |
 | tester/ | the tester procedure, which ships with the channel |
-| tests/ | tests of the measurements, the tester and the co-simulation; own inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | the Python model of the channel (numpy only) and its parameter file |
+| flow/ | the OpenROAD flow settings, constraints and timing script of the sequencer |
+| tests/ | tests of the measurements, the model, the tester, the logic bench and the co-simulation; own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the crossed-corner and mismatch records, and the notes on design failures |
+| doc/ | the datasheet, the design review, the crossed-corner, mismatch and model records, and the notes on design failures |
