@@ -384,16 +384,18 @@ def _nodeset(dump):
 
 
 def run_static(ctx, deck, name):
-    """Run a deck at the corner. Its operating point is found first by a
-    run of its own. Where ngspice finds it only by its transient fallback
-    (seen at slow_cold), that solution is given as a nodeset and a plain
-    Newton operating point must converge from it; the fallback then costs
-    one search instead of one for each analysis of the deck."""
+    """Run a deck at the corner from an operating point found first by a
+    run of its own, given to the deck as a nodeset, so that each analysis
+    of the deck converges from it at once. Where that first search needs
+    ngspice's transient fallback (seen at slow_cold), the deck's plain
+    Newton operating point must still converge from the nodeset."""
     dump = deck.replace(".control\n", ".control\nop\nprint all > opdump.txt\nquit\n", 1)
+    # gmin stepping fails at every corner before source stepping finds
+    # the point, so the search skips it
+    dump = dump.replace(".options ", ".options gminsteps=0 ", 1)
     log = spice.run(dump, ctx.folder, f"{name}_opdump", allow=("Transient op", "stepping failed"))
-    if "Transient op" not in log and "source stepping failed" not in log:
-        return spice.run(deck, ctx.folder, name)
-    print(f"{name}: operating point by Newton from the transient solution as nodeset")
+    if "Transient op" in log or "source stepping failed" in log:
+        print(f"{name}: operating point by Newton from the transient solution as nodeset")
     deck = deck.replace(".options ", _nodeset(ctx.folder / "opdump.txt") + ".options ", 1)
     return spice.run(deck, ctx.folder, name)
 

@@ -227,6 +227,19 @@ def white_density(path):
     return float(np.mean(density[band] ** 2)) / 2
 
 
+def unit_fit(data, freq, low, driven_in, driven_out, prefix):
+    """The unit's two-port from its copy driven at the input and its copy
+    driven at the output: gm lagging by one pole, Cgd bridging, and the
+    input and output admittances."""
+    w = 2 * math.pi * freq[low]
+    y11, y21 = port_y(data, f"{driven_in}i"), port_y(data, f"{driven_in}o")
+    y12, y22 = port_y(data, f"{driven_out}i"), port_y(data, f"{driven_out}o")
+    p = {"cgd": -y12[low].imag / w, "gm": y21[low].real,
+         "cin": y11[low].imag / w, "go": y22[low].real, "cout": y22[low].imag / w}
+    p["wc"] = excess_pole(freq, y21 + 2j * math.pi * freq * p["cgd"], p["gm"])
+    return {f"{prefix}_{name}": value for name, value in p.items()}
+
+
 def fixture_parameters(folder, temp):
     folder = pathlib.Path(folder)
     data = figures.read_wrdata(folder / "model_ac.txt")
@@ -235,25 +248,9 @@ def fixture_parameters(folder, temp):
     w = 2 * math.pi * freq[low]
     p = {}
 
-    # unit transconductor
-    y11, y21 = port_y(data, "u1i"), port_y(data, "u1o")
-    y12, y22 = port_y(data, "u2i"), port_y(data, "u2o")
-    p["unit_cgd"] = -y12[low].imag / w
-    p["unit_gm"] = y21[low].real
-    p["unit_wc"] = excess_pole(freq, y21 + 2j * math.pi * freq * p["unit_cgd"], p["unit_gm"])
-    p["unit_cin"] = y11[low].imag / w
-    p["unit_go"] = y22[low].real
-    p["unit_cout"] = y22[low].imag / w
-
-    # the same as drawn
-    y11, y21 = port_y(data, "u3i"), port_y(data, "u3o")
-    y12, y22 = port_y(data, "u4i"), port_y(data, "u4o")
-    p["drawn_cgd"] = -y12[low].imag / w
-    p["drawn_gm"] = y21[low].real
-    p["drawn_wc"] = excess_pole(freq, y21 + 2j * math.pi * freq * p["drawn_cgd"], p["drawn_gm"])
-    p["drawn_cin"] = y11[low].imag / w
-    p["drawn_go"] = y22[low].real
-    p["drawn_cout"] = y22[low].imag / w
+    # unit transconductor, schematic and as drawn
+    p.update(unit_fit(data, freq, low, "u1", "u2", "unit"))
+    p.update(unit_fit(data, freq, low, "u3", "u4", "drawn"))
 
     # common-mode cell, schematic and drawn
     ycm = port_y(data, "ca")

@@ -162,7 +162,10 @@ def impulse_response(t, fc=FC_NOMINAL, extra_poles_s=()):
 # Nominal test-pulse peak time
 # -----------------------------------------------------------------------------
 
-def _peak_timing(t, y):
+def peak_timing(t, y):
+    """Half-maximum crossing, peak time and peak of a positive pulse on a
+    uniform grid, the peak by a parabola through the largest sample and
+    its neighbours."""
     index = int(np.argmax(y))
     if index == 0 or index == len(y) - 1:
         raise ValueError("pulse peak lies at the edge of the computed span")
@@ -179,7 +182,7 @@ def _peak_timing(t, y):
         raise ValueError("no half-maximum crossing before the peak")
     k = below[-1]
     t_half = t[k] + (half - y[k]) / (y[k + 1] - y[k]) * step
-    return t_half, t_peak
+    return t_half, t_peak, peak
 
 
 def nominal_peak_time(tau_inj, fc=FC_NOMINAL):
@@ -192,5 +195,5 @@ def nominal_peak_time(tau_inj, fc=FC_NOMINAL):
     span = 4.0 / fc + 6.0 * tau_inj
     t = np.linspace(0.0, span, 40001)
     y = impulse_response(t, fc, extra_poles_s=(tau_inj,))
-    t_half, t_peak = _peak_timing(t, y)
+    t_half, t_peak, _ = peak_timing(t, y)
     return t_peak - t_half

@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from measure import target
+
 BOLTZMANN = 1.380649e-23
 
 # Runs between blocks are near 100 um, so the layout plan puts 10 fF on each
@@ -388,28 +390,9 @@ def test_pulse(p, v_inj=0.30, span=16e-9, step=2e-12):
     return np.arange(count) * step, output
 
 
-def peak_timing(t, v):
-    """Half-maximum crossing and peak of a positive pulse, the peak by a
-    parabola through the largest sample and its neighbours."""
-    k = int(np.argmax(v))
-    if k == 0 or k == len(v) - 1:
-        raise ValueError("pulse peak at the edge of the span")
-    before, at, after = v[k - 1], v[k], v[k + 1]
-    curvature = before - 2 * at + after
-    offset = 0.5 * (before - after) / curvature if curvature < 0 else 0.0
-    step = t[1] - t[0]
-    peak = at - 0.25 * (before - after) * offset
-    below = np.nonzero(v[:k + 1] < 0.5 * peak)[0]
-    if len(below) == 0:
-        raise ValueError("no half-maximum crossing ahead of the peak")
-    j = below[-1]
-    t_half = t[j] + (0.5 * peak - v[j]) / (v[j + 1] - v[j]) * step
-    return t_half, t[k] + offset * step, peak
-
-
 def peak_time(p, **kwargs):
     """The tester's figure: half maximum to peak of the test pulse, and
     the pulse's peak."""
     t, v = test_pulse(p, **kwargs)
-    t_half, t_peak, peak = peak_timing(t, v)
+    t_half, t_peak, peak = target.peak_timing(t, v)
     return t_peak - t_half, peak

@@ -10,6 +10,7 @@ import pytest
 from benches import model as bench
 from model import channel as model
 from model import params
+from measure import target
 
 CASES = Path(__file__).resolve().parent / "cases"
 GM = 250e-6
@@ -219,7 +220,7 @@ def test_peak_timing_of_a_known_pulse():
     # t exp(-t/tau) peaks at tau and crosses half its peak at 0.23196 tau
     tau = 300e-12
     t = np.arange(0, 5e-9, 1e-12)
-    t_half, t_peak, peak = model.peak_timing(t, t / tau * np.exp(1 - t / tau))
+    t_half, t_peak, peak = target.peak_timing(t, t / tau * np.exp(1 - t / tau))
     assert t_peak == pytest.approx(tau, rel=1e-3)
     assert t_half == pytest.approx(0.23196 * tau, rel=1e-3)
     assert peak == pytest.approx(1.0, rel=1e-4)
@@ -228,7 +229,7 @@ def test_peak_timing_of_a_known_pulse():
 def test_peak_timing_refuses_a_pulse_without_a_leading_edge():
     t = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
-        model.peak_timing(t, np.exp(-t / 100e-12))
+        target.peak_timing(t, np.exp(-t / 100e-12))
 
 
 def test_test_pulse_carries_the_injected_charge():

@@ -2,6 +2,8 @@
 
 dolmen-gauss is the pulse-shaping receive channel of an IR-UWB radar chip on IHP SG13G2. A resistive-feedback inverter TIA takes the differential current of a passive mixer, and a fifth-order gm-C filter of source-degenerated inverter transconductors turns it into a Gaussian-shaped differential pulse of 250 MHz bandwidth at 1.2 V. The pole pair of Q 0.94 is a closed-loop biquad, the pair of Q 0.60 a conventional biquad, and a real-pole section drives the output. A replica bias regulates the rail of every transconductor so that one unit has the conductance of an rppd resistor, and a 4-bit trim of cap_cmim arrays scales the filter in frequency. The trim code is chosen by a test mode, in which a sequencer fires a fixed charge into the TIA input at each of the 16 codes and the tester procedure reads the peak time of each pulse.
 
+The channel's datasheet is doc/datasheet.md. It gives the pins, the operating conditions, the characteristics at each corner, the main curves, the closed-loop biquad, the tester procedure, the model, the sequencer's logic runs, the crossed corners and mismatch, and the open items.
+
 ## 1 Block diagram
 
 The signal path and the test mode are shown below.

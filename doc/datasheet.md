@@ -97,7 +97,7 @@ Noise is an estimate from .noise, with the clocked injector idle (FIRE low), bec
 
 ## 6 Typical performance curves
 
-The curves below come from `make plots`, which ran the benches named under each curve on the circuits of commit PLOTS_COMMIT, with BQ2's extracted layout, at PLOTS_TIME. Each channel bench trimmed the channel first.
+The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936, which are those of this datasheet, with BQ2's extracted layout. The title of each curve names its bench, corner and code. The test-mode trim at typ picked code 6, and the ac, noise and hd3 benches at typ took that code. The pulse bench at slow_cold and fast_cold trimmed the channel itself, and the psr deck holds code 7 untrimmed, as in sign-off. HD3 against level comes from the transistor hd3 bench run at each level; the model's curve is in section 9.
 
 ![Transimpedance and group delay at typ](plots/ac_typ.png)
 
@@ -123,11 +123,30 @@ BQ2 sums its input (g0) and its own output (g7) into a node X, which rppd resist
 
 The inner loop (g3, g4) has wA = sqrt(g3 g4 / (C1 C2)), and the outer loop through X lifts the pair to wA sqrt(1 + kb) with kb = g2 g7 / (GX g4) = 0.37. The DC gain is g0 g2 / (GX g4 (1 + kb)) = 1. Damping comes from G1, pre-distorted so that the pair sits at Q 0.94 with the cells' excess phase and X's own pole (about 5.8 f0 on the drawn block). The units are g0 15, g7 4, g2 8, g4 4 and g3 4.
 
-BQ2_TABLES
+The table below gives BQ2 alone, driven by the TIA and loaded by BQ1, fitted at codes 0, 7 and 15 (the channel's bq2 bench), its closed-loop margin alone on the extracted layout at codes 0 and 15 (signoff/bq2.toml's loop bench, through all feedback), and the margin inside the channel at the trimmed code (the channel's loop bench), from the run of section 5. The targets are Q 0.94 and 538.2 MHz at code 7 at typ, scaled by the array and by the corner's common scale of BQ1 and the real pole.
+
+| Corner | f0 code 0 (MHz) | Q code 0 | f0 code 7 (MHz) | Q code 7 | f0 code 15 (MHz) | Q code 15 | margin alone, code 0 (deg) | code 15 (deg) | margin in the channel (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 740.2 | 0.916 | 537.9 | 0.946 | 406.7 | 0.940 | 53.3 | 55.0 | 54.6 |
+| slow_cold | 682.5 | 0.948 | 478.1 | 0.978 | 355.2 | 0.971 | 50.9 | 52.8 | 52.1 |
+| slow_hot | 672.4 | 0.904 | 470.6 | 0.930 | 348.9 | 0.923 | 53.9 | 55.9 | 55.2 |
+| fast_cold | 816.3 | 0.933 | 609.7 | 0.949 | 475.3 | 0.956 | 52.6 | 54.1 | 54.0 |
+
+The margin through all feedback is set by the pair's Q: 50 degrees holds while Q stays below about 1.04. The outer loop never crosses 0 dB; its peak gain with the inner loop closed is -8.4 to -8.9 dB (row bq2_outer_loop).
 
 The model (section 9) sets BQ2 against a plain two-integrator loop with the same lag-free f0 and Q, with every cell's transconductance lagging by one pole. The outer loop's extra cell and X's pole raise Q faster than a plain loop's excess phase does, so BQ2's damping must take back more. The table below comes from `make model-records` (doc/model.md, section 4).
 
-EXCESS_TABLE
+| Cell pole over f0 | BQ2 closed loop, Q | Plain loop, Q |
+|---|---|---|
+| none | 0.918 | 0.918 |
+| 40.0 | 0.970 | 0.956 |
+| 20.0 | 1.031 | 0.999 |
+| 13.6 | 1.096 | 1.043 |
+| 10.0 | 1.178 | 1.099 |
+| 7.0 | 1.334 | 1.202 |
+| 49.1 (the drawn unit) | 0.960 | 0.948 |
+
+Without lag both loops have Q 0.918 at 566 MHz, which is the pre-distorted design. With the drawn unit's own pole (49 times f0) BQ2's Q rises by 0.042 to 0.960 and the plain loop's by 0.030 to 0.948, and the gap grows as the cell pole falls (1.096 against 1.043 at 13.6 f0). In this model the closed loop therefore does not hold Q better than a plain loop under excess phase, and the design takes the extra Q back with the pre-distorted G1.
 
 ## 8 Trim and test mode
 
@@ -160,7 +179,20 @@ A garbled capture stops the procedure with a message and no code, and the part i
 
 ### 8.3 Codes and landing
 
-CODES_TEXT
+The trim is searched at 27 C and 1.20 V for each corner's process and passives, and the corner's benches then measure with the picked code. The codes and the bandwidth at 27 C and 1.20 V after the trim (the landing) are listed below for the run of section 5.
+
+| Corner | Trim searched for | Code | Landing (MHz) | Window (MHz) |
+|---|---|---|---|---|
+| typ | tt, typical passives | 6 | 262.2 | 242.5 to 257.5 |
+| slow_cold | ss, wcs passives | 4 | 260.2 | 242.5 to 257.5 |
+| slow_hot | ss, wcs passives | 4 | 260.2 | 242.5 to 257.5 |
+| fast_cold | ff, bcs passives | 10 | 254.8 | 242.5 to 257.5 |
+
+The two slow corners share their trim, because it is searched at 27 C and 1.20 V for the same process and passives.
+
+The crossed corners pick codes 3 to 10 (section 11), and the mismatch seeds at typ codes 4 to 6. No corner or crossing picks 0, 1, 14 or 15.
+
+The landing misses its window (242.5 to 257.5 MHz) at typ and for the slow process. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 15 ps after the nominal 800 ps (814.7 ps in the sweep of section 6), so the tester picks code 6, where the channel is at 262.2 MHz. A sweep at typ with VINJ of 30 mV instead of 0.30 V put the peak time at code 6 at 778.4 ps against 786.8 ps, so the pulse's own amplitude makes only about 8 ps of the lateness, and the rest is in the channel's small-signal response. BQ2 inside the channel fits by its magnitude to 518.9 MHz at code 7 (3.6 % low), against 537.8 MHz for its complex fit alone, because the magnitude fit folds the cells' excess phase into the pair; that phase delays the pulse without moving the -3 dB point much. Section 12 lists the attempts.
 
 ## 9 Model
 
@@ -168,17 +200,62 @@ The Python package model/ (numpy only) describes the channel by its node equatio
 
 The model bench (benches/model.py) takes every parameter at the corner, so benches share no results. It runs the trim as the channel benches do, the channel's ac at the picked code on transistors, and one deck of fixtures at the corner and code: the unit and the common-mode cell as in the schematics and as drawn (the kit's pre-layout estimates off, as the extraction gives BQ2's devices), the TIA, the injector, the arrays and the rppd loads, each driven and held through ac-coupled ports, with .noise runs for the noise currents and DC sweeps for the cubic terms. The model does not read the top level, whose wire loads it takes as 10 fF a net, the layout plan's estimate.
 
-MODEL_TABLE
+The table gives the model against the transistors at each locked corner, from the model bench in the run of section 5. Both bandwidths are taken at the code that the trim picked, at the corner's conditions. Noise and HD3 are the model's own figures; the transistors' are in section 5.
+
+| Corner | Code | Model f3 (MHz) | Transistors f3 (MHz) | Difference (%) | Model noise (mV rms) | Dynamic range (dB) | Model HD3 (dBc) | Model peak time (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 6 | 265.2 | 262.2 | 1.13 | 0.593 | 48.1 | -61.2 | 749.6 |
+| slow_cold | 4 | 268.2 | 265.3 | 1.10 | 0.585 | 48.2 | -48.3 | 764.2 |
+| slow_hot | 4 | 255.5 | 252.2 | 1.32 | 0.669 | 47.0 | -73.3 | 785.5 |
+| fast_cold | 10 | 262.1 | 260.0 | 0.80 | 0.514 | 49.3 | -53.7 | 754.1 |
+
+The model lies 0.8 to 1.3 % above the transistors in bandwidth, within the specification's 5 % and the 2 % aimed at. Inside the channel at typ and code 6, with the model's parameters of that run, the model's sections agree with the transistors' own fits (benches/channel.py section_fits, one ac run of the channel on the same circuits) as follows: the TIA's -3 dB point 1217 against 1209 MHz, BQ1 411.9 MHz and Q 0.602 against 408.6 MHz and 0.599, the real pole 372.5 against 373.4 MHz, and BQ2 557.2 MHz and Q 0.969 against 537.4 MHz and 0.956. BQ2 is the model's largest error (3.7 % in f0), and every section errs fast, so the bandwidth's 1.1 % is not a cancellation (design note on the model of the drawn BQ2). The noise lies within 0.8 % of the transistors' .noise estimate at every corner. BQ1 makes 58 % of the noise power, BQ2 24 %, the real pole 14 %, the TIA 3 % and the mixer's rppd under 1 %.
+
+The dynamic range is 47.0 to 49.3 dB, the 150 mV peak over the integrated noise as the specification defines it, which meets the stretch row's 46 dB. A sine of 150 mV peak has an rms 3 dB lower, so its dynamic range would be 44.0 to 46.3 dB.
+
+The model's test pulse, with the plates stepped by VINJ at once, peaks 749.6 ps after its half maximum at typ and code 6, against 786.8 ps in the transistors' sweep and 778.4 ps in a transistor sweep with VINJ of 30 mV. The model's faster BQ2 accounts for part of that.
+
+`make model-records` (doc/model.md) gives the model at all 16 codes at typ (BQ2's Q 0.965 to 0.976 and BQ1's 0.586 to 0.612), HD3 against level by section, the noise over 1 kHz to 100 GHz by section, and the table of section 7.
 
 The model leaves out rail ripple. HD3 on the transistors was set by ripple on VF at twice the signal frequency, which the model's static cubic terms cannot give, so its HD3 lies below the transistors' and is a lower bound. Its noise has no flicker term, which moves nothing above 1 MHz.
 
 ## 10 Sequencer logic
 
-LOGIC_TEXT
+dg_seq is checked by a self-checking testbench in Icarus (rtl/tb/dg_seq_tb.sv, run by benches/logic.py). It holds a reference model of the sequence written cycle by cycle from section 8.1 and compares every output at every falling clock edge, and any unknown (X or Z) output is a failure. Its sequences are a reset test (reset asserted with unknown and then random inputs, and again in the middle of a sweep), normal mode at six CODE_IN values, a full sweep of 16 slots, ICODE held while CODE_IN changes, START pulsed and held during a sweep, TEST dropped during a sweep and while DONE is high, a second sweep after DONE, START at the end of a sweep, and START at eight offsets from the clock edge. A run that stops short of its 8,453 checks or of its nine sequences counts as failed.
+
+The block goes through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/config.mk, run by benches/flow.py) with the slow and fast Liberty corners, 83 cells of which 21 are flip-flops, on a die of 141 by 147 um that the platform's power ring sets. The clock is 4 ns. TEST, START, CODE_IN and RST_N are timed as inputs with 1 ns of the period outside the block, and the outputs leave 1 ns for the level bridges to the arrays. The flow's own extraction (6_final.spef, nominal) is timed one corner at a time with a derate of 5 % early and late, the slow Liberty for setup and the fast one for hold.
+
+The figures of the run of section 5 are listed below.
+
+| Figure | Value | Limit |
+|---|---|---|
+| testbench failures (logic.failures), with unknown outputs counted | 0 of 8,453 checks | 0 |
+| routing and DRC violations after the flow (flow.violations) | 0 | 0 |
+| worst setup slack, slow Liberty, 5 % derate (flow.setup_slack_ns) | 1.031 ns | at least 0 |
+| worst hold slack, fast Liberty, 5 % derate (flow.hold_slack_ns) | 0.126 ns | at least 0 |
+
+The worst setup path runs from the TEST input to CODE[3] through the hold-repair cells that the flow adds on the inputs, and the worst hold path is the synchroniser's own step. The planted logic fault (FIRE decoded one cycle late) makes the testbench report failures, and it is one of the configuration's [[fault]] entries.
+
+Some behaviour is exactly as built and worth knowing at the tester. CODE and ICODE are registers, so they follow CODE_IN one clock later and only while the clock runs. TEST falling returns the block to normal mode at the next clock edge, so FIRE can stay high for one more cycle. A START that rises in the last two cycles of a sweep reaches the edge detector after the sweep has ended and starts a new one right after DONE. A START held high through the release of reset with TEST high starts a sweep, because reset clears the synchroniser. DONE stays high until TEST falls or the next sweep starts.
 
 ## 11 Crossed corners and mismatch
 
-CROSS_TEXT
+`make crossings` (doc/crossings.md) trims and measures the channel at eight crossed corners: slow transistors with low passives at -20 C and 1.14 V, slow transistors with high passives at 85 C and 1.26 V, fast transistors with low passives at 85 C and 1.14 V, fast transistors with high passives at -20 C and 1.26 V, and the sf and fs corners at 27 C and at -20 C and 1.14 V. The run on commit 49a1318 (2026-12-21 04:01 to 04:32 UTC, the circuits of this datasheet) gives the figures below.
+
+| Corner | Code | Rt (dBohm) | f3 (MHz) | Landing (MHz) | f-20/f3 | Shape (%) | HD3 (dBc) | Test amplitude (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 10 | 59.80 | 267.5 | 262.7 | 2.514 | 2.35 | -46.9 | 106.0 |
+| ss_wcs_hot_hv | 4 | 60.41 | 253.2 | 260.2 | 2.554 | 0.80 | -46.5 | 112.6 |
+| ff_bcs_hot_lv | 10 | 58.20 | 247.4 | 254.8 | 2.627 | 0.26 | -42.6 | 97.2 |
+| ff_wcs_cold | 3 | 60.71 | 270.1 | 264.9 | 2.557 | 3.31 | -41.5 | 102.6 |
+| sf_typ | 6 | 59.95 | 262.7 | 262.7 | 2.563 | 2.10 | -44.8 | 105.1 |
+| fs_typ | 6 | 59.75 | 262.1 | 262.1 | 2.569 | 2.06 | -44.6 | 102.7 |
+| sf_cold_lv | 6 | 60.37 | 267.4 | 262.7 | 2.538 | 2.58 | -44.0 | 105.1 |
+| fs_cold_lv | 6 | 60.17 | 267.2 | 262.1 | 2.542 | 2.59 | -44.0 | 102.7 |
+
+Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg, BQ1 70.2 to 76.0, common mode 74.9 to 81.4, rails 58.3 to 84.1, start-up 0.96 to 1.89 us). What misses is the landing at seven of them, the transimpedance at ff_bcs_hot_lv (58.20 against 58.5 dBohm), the bandwidth and the shape error at ff_wcs_cold (270.1 MHz, 3.31 %), f-20/f3 at ss_bcs_cold (2.514) and the test amplitude at ss_wcs_hot_hv (112.6 mV).
+
+`make mismatch` (doc/mismatch.md) trims and measures eight fixed seeds of the kit's mismatch at typ, on the same commit (2026-12-21 04:01 to 04:23 UTC). The picked codes are 4 to 6, the bandwidth at the pick 248.7 to 259.4 MHz, the transimpedance 59.19 to 60.39 dBohm, BQ2's Q at code 7 0.852 to 0.975, and the output offset -25.7 to +8.1 mV (10.9 mV sample sigma). The specification sets no offset limit. The test-mode amplitude over the same eight seeds is a row of section 5.
 
 ## 12 Open items
 

@@ -10,4 +10,4 @@ Every unit and common-mode cell of the model came from the schematic cells, whos
 
 ## 3 Fix
 
-The model bench measures a copy of the unit, the common-mode cell and the array with pre_layout=0 beside the schematic ones, and the model takes BQ2's cells from the copies. BQ2 then fitted to 558 MHz and Q 0.967 (+3.9 % in f0), and the channel's bandwidth came within 1.2 % of the transistors'. The rest of BQ2's error was not traced. The cells' inner nets hold about 0.5 fF each on the extracted layout, which is too little to account for it.
+The model bench measures a copy of the unit, the common-mode cell and the array with pre_layout=0 beside the schematic ones, and the model takes BQ2's cells from the copies. BQ2 then fitted to 557 MHz and Q 0.969 (+3.7 % in f0) in the sign-off run's parameters at typ and code 6, and the channel's bandwidth came within 1.1 % of the transistors'. The rest of BQ2's error was not traced. The cells' inner nets hold about 0.5 fF each on the extracted layout, which is too little to account for it.
