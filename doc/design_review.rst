@@ -127,7 +127,7 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
      - Sections off target (BQ2 632 MHz and Q 0.79, BQ1 515 MHz and Q 0.57, real pole 466 MHz against a TIA pole of 712 MHz), so the trim landed low and the fast transistors with slow passives ran out of codes.
      - high
      - Every array's lsb is 4.33 % of its node at code 7 and its fixed part 0.697 of it, each node measured; BQ1 was set by its magnitude fit; the real pole was refitted to 356 MHz against the TIA's roll-off and against the faster stopband fall that the cells' own poles give BQ1 and the real pole (with those two sections at their ideal responses and the TIA as measured, the refit alone is 394 MHz); rows hold the -6, -12 and -20 dB ratios, the picked code and the landing at 27 C and 1.20 V.
-     - ac bench in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): bandwidth 252.2 to 265.3 MHz (met), f-6/f3 1.402 to 1.414 and f-12/f3 1.939 to 1.978 (met), f-20/f3 2.497 at slow_cold (missed) and 2.559 to 2.568 elsewhere, codes 6, 4, 4 and 10 (met), landing 254.8 to 262.2 MHz (missed at typ and the slow process, one code fast). A section fit at 27 C and 1.20 V at typ and code 7 gave BQ1 389.3 MHz and Q 0.600, the real pole 357.6 MHz, and the channel at 250.4 MHz, but the test pulse there peaks about 21 ps after the nominal time (design note on BQ1 off its target, section 4). benches/review.py at typ and code 7 on commit 49a1318 fits BQ2's pair by its magnitude inside the channel to 518.9 MHz and Q 0.953, 3.6 % below its target, where the complex fit of BQ2 alone gives 537.8 MHz; the magnitude fit folds the cells' excess phase into the pair
+     - ac bench in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): bandwidth 252.2 to 265.3 MHz (met), f-6/f3 1.402 to 1.414 and f-12/f3 1.939 to 1.978 (met), f-20/f3 2.497 at slow_cold (missed) and 2.559 to 2.568 elsewhere, codes 6, 4, 4 and 10 (met), landing 254.8 to 262.2 MHz (missed at typ and the slow process, one code fast). A section fit at 27 C and 1.20 V at typ and code 7 gave BQ1 389.3 MHz and Q 0.600, the real pole 357.6 MHz, and the channel at 250.4 MHz, but the test pulse there peaks about 21 ps after the nominal time (design note on BQ1 off its target, section 4). benches/review.py at typ and code 7 on commit 49a1318 fits BQ2's pair by its magnitude inside the channel to 518.9 MHz and Q 0.953, 3.6 % below its target, where the complex fit of BQ2 alone gives 537.8 MHz; the magnitude fit folds the cells' excess phase into the pair. A sweep at typ with VINJ of 30 mV instead of 0.30 V moved the peak time at code 6 from 786.8 to 778.4 ps, so the pulse's own amplitude makes 8 ps of the lateness. The model's linear test pulse (``make model-records`` on commit 39b3660, doc/model.md) peaks at 783.7 ps at code 7, before the nominal 799.7 ps, but the model's BQ2 is 3.7 % fast inside the channel, so it does not settle the cause
      - open
    * - R12
      - HD3 of -37.5 to -40.4 dBc at the four corners, from BQ1's input cells at 82 mV a side.
@@ -151,7 +151,7 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
      - A fixed damping gave Q 1.04 at code 0 and 0.89 at code 15.
      - high
      - BQ2's arrays are tilted (V1's lsb a larger share of its node than V2's), so the ideal Q falls toward code 0, where the fixed cell poles lift it most. A switched part of G1 could only add conductance as the code rises, the wrong direction.
-     - benches/bq2.py in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q at codes 0, 7 and 15 within 4.1 % of 0.94 at every corner, on the extracted layout (met). ``make model-records`` (doc/model.md, section 1) fits BQ2 inside the modelled channel at all 16 codes at typ: Q 0.963 to 0.972, from the model with its block parameters at code 7
+     - benches/bq2.py in the sign-off of commit 49a1318 (``make check``, 2026-12-21 03:38 UTC): Q at codes 0, 7 and 15 within 4.1 % of 0.94 at every corner, on the extracted layout (met). ``make model-records`` (doc/model.md, section 1) fits BQ2 inside the modelled channel at all 16 codes at typ on commit 39b3660: Q 0.965 to 0.976, from the model with its block parameters at code 7
      - fixed
    * - R16
      - Common-mode cells at X would pull its pole down to 3.8 f0.

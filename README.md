@@ -39,7 +39,7 @@ BQ2 is drawn by one klayout.db script (layout/dg_bq2.py, `make layout`), with co
 
 ## 2 Results
 
-Every figure below comes from the transistors, with BQ2 from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads, not from the model (which is not built yet). Each row was taken after the trim that the tester procedure chose at 27 C and 1.20 V. The run that made the figures is named in section 2.2.
+Every figure below comes from the transistors, with BQ2 from its extracted layout and the other blocks from their schematics with junction areas and estimated wire loads, except the rows that name the model (the Python model with its block parameters taken at the corner) or the sequencer's logic runs. Each row was taken after the trim that the tester procedure chose at 27 C and 1.20 V. The run that made the figures is named in section 2.2.
 
 ### 2.1 Specification rows
 
@@ -63,9 +63,12 @@ The table lists every row of the specification's limits with its figure at each 
 | common-mode loop phase margin (deg) | at least 45 | 80.3 | 77.8 | 80.7 | 79.5 | met |
 | rail regulator loop phase margin (deg) | at least 45 | 63.0 | 73.3 | 72.6 | 54.4 | met |
 | start-up (us) | at most 2 | 1.05 | 1.48 | 1.23 | 0.96 | met |
-| dynamic range, model (dB, stretch) | at least 46 | | | | | model not built |
-| model against transistors, bandwidth (%) | at most 5 | | | | | model not built, pending |
-| logic bench, route, setup and hold | | | | | | logic bench and flow not built, pending |
+| dynamic range, model: 150 mV peak over the integrated noise (dB, stretch) | at least 46 | 48.05 | 48.18 | 47.02 | 49.30 | met |
+| model against transistors, bandwidth (%) | at most 5 | 1.13 | 1.10 | 1.32 | 0.80 | met |
+| logic testbench and reset test in Icarus, failures | 0 | 0 of 8,453 checks | | | | met |
+| OpenROAD flow of the sequencer, routing and DRC violations | 0 | 0 | | | | met |
+| setup slack, slow Liberty, 5 % derate (ns) | at least 0 | 1.031 | | | | met |
+| hold slack, fast Liberty, 5 % derate (ns) | at least 0 | 0.126 | | | | met |
 
 The project's own rows are listed below.
 
@@ -88,7 +91,7 @@ Two causes remain behind the misses. At typ and code 7 the channel is at 250.4 M
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from `make check` on commit 49a1318 on 2026-12-21 from 03:38 to 03:59 UTC: 244 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS and `signoff run signoff/channel.toml` listed as failed only the rows of signoff/pending, apart from four pending rows that no longer failed and were then removed. `.ci/run` on a clean clone of commit af28001 with a copy of shared/ beside it (2026-12-21 04:35 to 04:58 UTC, exit 0) gave the same figures, with `signoff run signoff/bq2.toml` at SIGNOFF PASS and `signoff run signoff/channel.toml` at SIGNOFF OPEN.
+The figures of section 2.1 come from `make check` on commit 39b3660 on 2026-12-21 from 07:51 to 08:17 UTC: 310 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with the four rows of signoff/pending as its only failures and its three planted faults caught. The circuits are those of the sign-off of commit 49a1318, and every transistor figure agrees with that run to the digits printed in section 2.1; the model, the logic and the flow rows are new.
 
 `make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
 
@@ -123,17 +126,21 @@ Each bench can also be run alone, for example `DG_EXTRACTED=build/pex python3 be
 
 ## 5 Run times
 
-The times below were measured on this machine (8 cores) on the present circuits, with BQ2's extracted layout. The sweep and the bench runs are over their budgets, which stand as an open item in signoff/pending.
+The times below were measured on this machine (8 cores) on the present circuits, with BQ2's extracted layout, in the `make check` of section 2.2 unless a row says otherwise. The sweep and the bench runs are over their budgets, which stand as an open item in signoff/pending.
 
 | Run | Measured | Budget |
 |---|---|---|
 | one test-mode sweep of 16 codes (280 ns transient) | about 63 s of CPU at typ (design note on sweep CPU, section 5) | 40 s |
-| one bench run with its trim (two or three sweeps) and its measurement | about 2 to 4 minutes | 90 s |
-| whole `signoff run signoff/channel.toml`, 8 cores | 19.2 minutes (`make check` of section 2.2) | 30 minutes |
-| whole `signoff run signoff/bq2.toml` | 1.4 minutes | |
-| `make check` (tests and both sign-off runs) | 20.9 minutes | |
-| `.ci/run` on a clean clone (installs, BQ2's extraction, the main job beside the tests and both sign-off runs) | 23.0 minutes | 30 minutes |
-| `python3 -m pytest -q tests`, 244 tests | about 26 s | |
+| one bench run with its trim (two or three sweeps) and its measurement | 1.9 to 5.5 minutes | 90 s |
+| the model bench, with its trim, the channel's ac and its fixtures | 2.3 to 3.3 minutes | |
+| the sequencer's flow bench (OpenROAD on 2 cores, and its timing runs) | 2.0 minutes | |
+| the logic testbench in Icarus | 1 s | |
+| `signoff run signoff/channel.toml`, 8 cores | 15.9 minutes of benches, then 8.4 minutes of planted faults | 30 minutes for a whole run |
+| `signoff run signoff/bq2.toml` | 1.2 minutes | |
+| `make check` (tests and both sign-off runs) | 25.9 minutes | |
+| `python3 -m pytest -q tests`, 310 tests | 30 s | |
+
+The planted wire-load fault reruns the model bench at the four corners, two at a time, and its trims take three sweeps at the slow corners, so it sets most of the faults' time.
 
 ## 6 Tools and packages
 

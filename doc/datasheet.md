@@ -86,18 +86,54 @@ The locked corners are listed below.
 
 ## 5 Electrical characteristics
 
-RUN_SENTENCE
+The figures of this section, and those that sections 7 to 10 attribute to the run of section 5, come from `make check` on commit 39b3660, on 2026-12-21 from 07:51 to 08:17 UTC, with the circuits that this datasheet describes. 310 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN: 27 of its 31 rows were met, the four that failed stand in signoff/pending (section 12), and its three planted faults (a compensation capacitor returned to VSS, a top-level wire load entered a thousand times too large, FIRE one cycle late) were each caught by their rows.
 
-The table gives each row of the specification and of the project's own configuration at each locked corner, as signoff recorded it in the run's values.csv. A row on the mismatch samples at typ gives the range over the eight samples. Each bench other than stab, startup and psr trims the channel at 27 C and 1.20 V for the corner's process first and then measures at the corner with the code that the tester procedure picked.
+The table gives each row of the specification and of the project's own configuration at each locked corner, as signoff recorded it in the run's values.csv. A row on the mismatch samples at typ gives the range over the eight samples. The ac, hd3, noise, loop, pulse, testmode and model benches trim the channel at 27 C and 1.20 V for the corner's process first and then measure at the corner with the code that the tester procedure picked. The bq2 bench and the stab, startup and psr decks run at fixed codes, and the logic and flow benches at no analog corner.
 
-<!-- begin tables: written by doc/datasheet_tables.py -->
+<!-- begin tables: written by doc/datasheet_tables.py from build/signoff/channel/spec/values.csv -->
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | From | State |
+|---|---|---|---|---|---|---|---|
+| transimpedance | 58.5 to 61.5 dBohm | 59.82 | 61.33 | 60.4 | 59.2 | transistors, BQ2 extracted | met |
+| bandwidth | 230 to 270 MHz | 262.2 | 265.3 | 252.2 | 260 | transistors, BQ2 extracted | met |
+| hd3 | at most -40 dBc | -44.84 | -44.31 | -46.46 | -43.23 | transistors, BQ2 extracted | met |
+| noise | at most 0.8 mV rms | 0.596 | 0.5863 | 0.671 | 0.5182 | transistors, BQ2 extracted | met |
+| closed_loop_pm | at least 50 deg | 54.56 | 52.14 | 55.18 | 53.98 | transistors, BQ2 extracted | met |
+| power | at most 12 mW | 4.481 |  |  |  | transistors, BQ2 extracted | met |
+| testmode_amplitude | 90 to 110 mV | 89.31 to 110.1 |  |  |  | transistors, BQ2 extracted | missed |
+| testmode_monotonic | at least 1 ps | 26.47 | 32.96 | 32.96 | 21.49 | transistors, BQ2 extracted | met |
+| dynamic_range | at least 46 dB | 48.05 | 48.18 | 47.02 | 49.3 | model | met (stretch) |
+| function_typ | at most 3 % | 2.069 |  |  |  | transistors, BQ2 extracted | met |
+| function | at most 3 % | 2.069 | 1.977 | 0.7246 | 1.577 | transistors, BQ2 extracted | met |
+| model_agreement | at most 5 % | 1.126 | 1.095 | 1.321 | 0.8025 | model | met |
+| tia_pm | at least 45 deg | 79.41 | 77.67 | 79.59 | 79.18 | transistors, BQ2 extracted | met |
+| biquad_pm | at least 45 deg | 72.6 | 69.47 | 72.57 | 72.52 | transistors, BQ2 extracted | met |
+| common_mode_pm | at least 45 deg | 80.27 | 77.76 | 80.66 | 79.51 | transistors, BQ2 extracted | met |
+| replica_pm | at least 45 deg | 63.04 | 73.26 | 72.63 | 54.36 | transistors, BQ2 extracted | met |
+| startup | at most 2 us | 1.049 | 1.477 | 1.227 | 0.9607 | transistors, BQ2 extracted | met |
+| logic_bench | at most 0 | 0 |  |  |  | logic bench | met |
+| logic_route | at most 0 | 0 |  |  |  | logic flow | met |
+| logic_setup | at least 0 ns | 1.031 |  |  |  | logic flow | met |
+| logic_hold | at least 0 ns | 0.1257 |  |  |  | logic flow | met |
+| shape_6db | 1.369 to 1.453 | 1.414 | 1.401 | 1.413 | 1.412 | transistors, BQ2 extracted | met |
+| shape_12db | 1.931 to 2.051 | 1.978 | 1.939 | 1.972 | 1.974 | transistors, BQ2 extracted | met |
+| shape_20db | 2.528 to 2.684 | 2.568 | 2.497 | 2.559 | 2.561 | transistors, BQ2 extracted | missed |
+| trim_code | 2 to 13 | 6 | 4 | 4 | 10 | transistors, BQ2 extracted | met |
+| trim_code_typ | 6 to 9 | 6 |  |  |  | transistors, BQ2 extracted | met |
+| trim_landing | 242.5 to 257.5 MHz | 262.2 | 260.2 | 260.2 | 254.8 | transistors, BQ2 extracted | missed |
+| vf_supply_rejection | at most 0 dB | -10.34 | -5.429 | -8.446 | -10.77 | transistors, BQ2 extracted | met |
+| vt_supply_rejection | at most 0 dB | -6.582 | -3.239 | -6.194 | -6.507 | transistors, BQ2 extracted | met |
+| bq2_q | at most 5 % | 2.514 | 4.082 | 3.791 | 1.689 | transistors, BQ2 extracted | met |
+| bq2_f0 | at most 5 % | 4.382 | 2.371 | 0.9549 | 9.341 | transistors, BQ2 extracted | missed |
+| bq2_outer_loop | at most -3 dB | -8.708 | -8.37 | -8.895 | -8.504 | transistors, BQ2 extracted | met |
+
 <!-- end tables -->
 
 Noise is an estimate from .noise, with the clocked injector idle (FIRE low), because ngspice has no periodic noise analysis. Power is taken from the supply current of the pulse transient at 1.20 V and excludes the sequencer's own supply.
 
 ## 6 Typical performance curves
 
-The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936, which are those of this datasheet, with BQ2's extracted layout. The title of each curve names its bench, corner and code. The test-mode trim at typ picked code 6, and the ac, noise and hd3 benches at typ took that code. The pulse bench at slow_cold and fast_cold trimmed the channel itself, and the psr deck holds code 7 untrimmed, as in sign-off. HD3 against level comes from the transistor hd3 bench run at each level; the model's curve is in section 9.
+The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936, which are those of this datasheet, with BQ2's extracted layout. The title of each curve names its bench, corner and code. The test-mode trim at typ picked code 6, and the ac, noise and hd3 benches at typ took that code. The pulse bench at slow_cold and fast_cold trimmed the channel itself, and the psr deck holds code 7 untrimmed, as in sign-off. HD3 against level comes from the transistor hd3 bench run at each level; the model's figures against level are in doc/model.md, section 2.
 
 ![Transimpedance and group delay at typ](plots/ac_typ.png)
 
@@ -192,7 +228,7 @@ The two slow corners share their trim, because it is searched at 27 C and 1.20 V
 
 The crossed corners pick codes 3 to 10 (section 11), and the mismatch seeds at typ codes 4 to 6. No corner or crossing picks 0, 1, 14 or 15.
 
-The landing misses its window (242.5 to 257.5 MHz) at typ and for the slow process. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 15 ps after the nominal 800 ps (814.7 ps in the sweep of section 6), so the tester picks code 6, where the channel is at 262.2 MHz. A sweep at typ with VINJ of 30 mV instead of 0.30 V put the peak time at code 6 at 778.4 ps against 786.8 ps, so the pulse's own amplitude makes only about 8 ps of the lateness, and the rest is in the channel's small-signal response. BQ2 inside the channel fits by its magnitude to 518.9 MHz at code 7 (3.6 % low), against 537.8 MHz for its complex fit alone, because the magnitude fit folds the cells' excess phase into the pair; that phase delays the pulse without moving the -3 dB point much. Section 12 lists the attempts.
+The landing misses its window (242.5 to 257.5 MHz) at typ and for the slow process. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 15 ps after the nominal 800 ps (814.7 ps in the sweep of section 6, injector at code 6), so the tester picks code 6, where the channel is at 262.2 MHz. A sweep at typ with VINJ of 30 mV instead of 0.30 V put the peak time at code 6 at 778.4 ps against 786.8 ps, so the pulse's own amplitude makes only about 8 ps of the lateness, and the rest is in the channel's small-signal response. BQ2 inside the channel fits by its magnitude to 518.9 MHz at code 7 (3.6 % low), against 537.8 MHz for its complex fit alone, because the magnitude fit folds the cells' excess phase into the pair; that phase delays the pulse without moving the -3 dB point much. Section 12 lists the attempts.
 
 ## 9 Model
 
@@ -209,7 +245,7 @@ The table gives the model against the transistors at each locked corner, from th
 | slow_hot | 4 | 255.5 | 252.2 | 1.32 | 0.669 | 47.0 | -73.3 | 785.5 |
 | fast_cold | 10 | 262.1 | 260.0 | 0.80 | 0.514 | 49.3 | -53.7 | 754.1 |
 
-The model lies 0.8 to 1.3 % above the transistors in bandwidth, within the specification's 5 % and the 2 % aimed at. Inside the channel at typ and code 6, with the model's parameters of that run, the model's sections agree with the transistors' own fits (benches/channel.py section_fits, one ac run of the channel on the same circuits) as follows: the TIA's -3 dB point 1217 against 1209 MHz, BQ1 411.9 MHz and Q 0.602 against 408.6 MHz and 0.599, the real pole 372.5 against 373.4 MHz, and BQ2 557.2 MHz and Q 0.969 against 537.4 MHz and 0.956. BQ2 is the model's largest error (3.7 % in f0), and every section errs fast, so the bandwidth's 1.1 % is not a cancellation (design note on the model of the drawn BQ2). The noise lies within 0.8 % of the transistors' .noise estimate at every corner. BQ1 makes 58 % of the noise power, BQ2 24 %, the real pole 14 %, the TIA 3 % and the mixer's rppd under 1 %.
+The model lies 0.8 to 1.3 % above the transistors in bandwidth, within the specification's 5 % and the 2 % aimed at. Inside the channel at typ and code 6, with the model's parameters of that run, the model's sections agree with the transistors' own fits (benches/channel.py section_fits, one ac run of the channel on the same circuits) as follows: the TIA's -3 dB point 1217 against 1209 MHz, BQ1 411.9 MHz and Q 0.602 against 408.6 MHz and 0.599, the real pole 372.5 against 373.4 MHz, and BQ2 557.2 MHz and Q 0.969 against 537.4 MHz and 0.956. BQ2 is the model's largest error (3.7 % in f0), and every section but the real pole (0.2 % slow) errs fast, so the bandwidth's 1.1 % is not a cancellation (design note on the model of the drawn BQ2). The noise lies within 0.8 % of the transistors' .noise estimate at every corner. BQ1 makes 58 % of the noise power, BQ2 24 %, the real pole 14 %, the TIA 3 % and the mixer's rppd under 1 %.
 
 The dynamic range is 47.0 to 49.3 dB, the 150 mV peak over the integrated noise as the specification defines it, which meets the stretch row's 46 dB. A sine of 150 mV peak has an rms 3 dB lower, so its dynamic range would be 44.0 to 46.3 dB.
 
@@ -261,4 +297,13 @@ Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg
 
 Every row that is not met is listed in signoff/pending with its reason and attempts, and CI prints that list. The rows open at the run of section 5 are summarised below.
 
-OPEN_TABLE
+| Row | Best figure | Limit | Reason |
+|---|---|---|---|
+| trim_landing | 254.8 MHz for the fast process; 262.2 MHz at typ and 260.2 MHz for the slow process | 242.5 to 257.5 MHz | the test pulse peaks late against the channel's bandwidth, so the trim picks the code above (section 8.3) |
+| testmode_amplitude | 89.3 to 110.1 mV over the eight samples | 90 to 110 mV | the samples spread by 21 mV about 99.7 mV, so both ends sit just outside; the pick sets the amplitude, as for the landing |
+| shape_20db | 2.497 at slow_cold, 2.558 to 2.568 elsewhere | 2.528 to 2.684 | the slow corners pick code 4, where BQ2 is slower against the other sections than at code 7 |
+| bq2_f0 | 9.34 % at fast_cold and code 0, at most 4.38 % elsewhere | 5 % | the cells and the rows' wiring fill most of BQ2's nodes at code 0, so its range is 1.72 at fast_cold against 1.93 |
+| crossed corners | see section 11 | the specification's rows | the landing at seven crossings and five one-corner misses |
+| sweep CPU | about 63 s of CPU for one test-mode sweep, 2 to 4 minutes for a bench run with its trim | 40 s and 90 s | section 5 of the design note on sweep CPU |
+
+The first four are rows of sign-off, which signoff lists as failed and signoff/pending as open. Three or more attempts are recorded for each in the design notes named in signoff/pending. The node budget of the drawn BQ2 behind bq2_f0 is an open item of its own there, with its next steps.
