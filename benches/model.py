@@ -25,16 +25,16 @@ NOISE_BAND_HZ = (30e6, 300e6)
 DC_SWEEP_V = 0.20        # differential, either way
 DC_STEP_V = 0.005
 TIA_SWEEP_A = 400e-6     # differential input current, either way
-COUPLING_F = 1e-6       # ac coupling of the fixtures' ports
+TIA_DRIVE_S = TIA_SWEEP_A / DC_SWEEP_V
+COUPLING_F = 1e-6        # ac coupling of the fixtures' ports
 
-# Arrays of each filter node: (name, cu, cf) as in the block netlists
-ARRAYS = (("bq2_v1", "3.0u", "1.145u"), ("bq2_v2", "3.3u", "1.145u"),
-          ("bq1_v1", "3.71u", "8.32u"), ("bq1_v2", "3.533u", "4.6u"),
-          ("rpole", "3.75u", "6.59u"))
-
-# Passives measured alone: (name, instance between a and b)
-RESISTORS = (("gx", "rppd w=4u l=2.72u"), ("g1", "rppd w=2u l=7.7u"),
-             ("mix", "rppd w=1u l=7.4u"))
+# Each filter node's array and BQ2's rppd loads, as (name, block, instance):
+# their sizes are read from the block netlists (BQ2's from the schematic
+# that its layout matches), so they are written once
+ARRAYS = (("bq2_v1", "dg_bq2", "xa1p"), ("bq2_v2", "dg_bq2", "xa2p"),
+          ("bq1_v1", "dg_bq1", "xa1p"), ("bq1_v2", "dg_bq1", "xa2p"),
+          ("rpole", "dg_rpole", "xap"))
+RESISTORS = (("gx", "dg_bq2", "xrxp"), ("g1", "dg_bq2", "xr1p"))
 
 
 # ----------------------------------------------------------------------------
@@ -62,7 +62,7 @@ def cubic_fixtures():
     about the trip point at its input with the output held there, and at
     its output with the input held; the common-mode cell driven at its
     node; and the TIA fed a differential current across the mixer's rppd."""
-    return """* cubic terms, swept by vdx
+    return f"""* cubic terms, swept by vdx
 vdx dx 0 dc 0
 bkp kp 0 v = v(m) + 0.5*v(dx)
 bkn kn 0 v = v(m) - 0.5*v(dx)
@@ -75,8 +75,8 @@ xkv md md kvop kvon vf 0 dg_gm
 vkvop kp kvop 0
 vkvon kn kvon 0
 xkc kcap kcan vf 0 dg_cm
-bkt ktin ktip i = 2e-3*v(dx)
-xkrm ktip ktin 0 rppd w=1u l=7.4u
+bkt ktin ktip i = {TIA_DRIVE_S:g}*v(dx)
+xkrm ktip ktin 0 {mixer_device("xrm")}
 xkt ktip ktin ktop kton ktop kton vt 0 dg_tia
 """
 
@@ -87,7 +87,7 @@ def fixture_deck(ctx, code):
     run drives every port that it needs."""
     lines = [f"* model fixtures at code {code}",
              ctx.header + ctx.cells + drawn_copies(ctx) + ctx.corner_params(),
-             channel.supplies().replace("clp outp 0 150f\ncln outn 0 150f\n", ""),
+             channel.supplies().replace("* next stage and test buffer\nclp outp 0 150f\ncln outn 0 150f\n", ""),
              channel.code_sources("c", code) + channel.code_sources("i", code),
              "vfire fire_s 0 0\nrfire fire_s fire 500",
              "* rails, and the cells' trip point m",
@@ -120,16 +120,19 @@ def fixture_deck(ctx, code):
              "xinj ijp ijn fire vinj i0 i1 i2 i3 vdd 0 dg_injector",
              port("ij", "ijp", "ijn", "m", 0.5),
              "* trim arrays and passives, driven from the trip point"]
-    for name, cu, cf in ARRAYS:
-        bank = "dg_capbank_drawn" if name.startswith("bq2") else "dg_capbank"
-        lines.append(f"va{name} a{name} md dc 0 ac 1\n"
-                     f"xa{name} a{name} 0 c0 c1 c2 c3 0 {bank} cu={cu} cf={cf}")
-    for name, device in RESISTORS:
-        lines.append(f"vr{name} r{name} md dc 0 ac 1\nxr{name} r{name} 0 0 {device}")
-    lines.append("vcmix cmix md dc 0 ac 1\nxcmix cmix 0 cap_cmim w=25.8u l=25.8u")
+    for name, block, instance in ARRAYS:
+        bank = device(block, instance, "dg_capbank")
+        if block == "dg_bq2":
+            bank = bank.replace("dg_capbank", "dg_capbank_drawn", 1)
+        lines.append(f"va{name} a{name} md dc 0 ac 1\nxa{name} a{name} 0 c0 c1 c2 c3 0 {bank}")
+    for name, block, instance in RESISTORS:
+        lines.append(f"vr{name} r{name} md dc 0 ac 1\n"
+                     f"xr{name} r{name} 0 0 {device(block, instance, 'rppd')}")
+    lines.append(f"vrmix rmix md dc 0 ac 1\nxrmix rmix 0 0 {mixer_device('xrm')}")
+    lines.append(f"vcmix cmix md dc 0 ac 1\nxcmix cmix 0 {mixer_device('xcmp')}")
     lines.append(cubic_fixtures())
     noise = []
-    for number, (out, name) in enumerate((("u1o", "unit"), ("ca", "cm"), ("t1o", "tia"))):
+    for out, name in (("u1o", "unit"), ("ca", "cm"), ("t1o", "tia")):
         noise.append(f"noise v({out}hp, {out}hn) vu1ip dec 10 10meg 1g\n"
                      f"setplot previous\nwrdata model_noise_{name}.txt onoise_spectrum")
     lines.append(f""".options method=gear reltol=1e-4 gminsteps=0
@@ -159,8 +162,8 @@ def currents():
 
 def passives():
     names = [f"i(va{name})" for name, _, _ in ARRAYS]
-    names += [f"i(vr{name})" for name, _ in RESISTORS]
-    return " ".join(names + ["i(vcmix)"])
+    names += [f"i(vr{name})" for name, _, _ in RESISTORS]
+    return " ".join(names + ["i(vrmix)", "i(vcmix)"])
 
 
 
@@ -183,6 +186,26 @@ def drawn_copies(ctx):
             out.append(line)
         out.append(f".ends {name}_drawn")
     return "\n".join(out) + "\n"
+
+
+def device(block, instance, model):
+    """An instance's model and sizes in a block's netlist under circuits/,
+    from its model name on."""
+    for line in subckt_lines(spice.ROOT / "circuits" / f"{block}.spice", block):
+        words = line.split()
+        if words and words[0].lower() == instance and model in words:
+            return " ".join(words[words.index(model):])
+    raise ValueError(f"{block}: no instance {instance} of {model}")
+
+
+def mixer_device(instance):
+    """A part of the benches' mixer model, from its model name on."""
+    for line in channel.mixer("").splitlines():
+        words = line.split()
+        if words and words[0] == instance:
+            model = "rppd" if "rppd" in words else "cap_cmim"
+            return " ".join(words[words.index(model):])
+    raise ValueError(f"the mixer model has no {instance}")
 
 
 # ----------------------------------------------------------------------------
@@ -279,7 +302,7 @@ def fixture_parameters(folder, temp):
     # arrays and passives, driven by 1 V at one end
     for name, _, _ in ARRAYS:
         p[f"arr_{name}"] = -data[f"i(va{name})"][low].imag / w
-    for name, _ in RESISTORS:
+    for name in [r[0] for r in RESISTORS] + ["mix"]:
         y = -data[f"i(vr{name})"]
         p[f"{name}_r"], p[f"{name}_c"] = 1 / y[low].real, y[low].imag / w
     p["mix_c"] = -data["i(vcmix)"][low].imag / w
@@ -293,7 +316,7 @@ def fixture_parameters(folder, temp):
     _, p["unit_a3out"] = odd_fit(vd, out_current)
     cm_current = np.real(dc["i(vkcap)"]) - np.real(dc["i(vkcan)"])
     _, p["cm_a3"] = odd_fit(vd, cm_current)
-    current = 2e-3 * vd
+    current = TIA_DRIVE_S * vd
     r1, r3 = odd_fit(current, np.real(dc["v(ktop)"]) - np.real(dc["v(kton)"]))
     p["tia_k3"] = r3 / r1 ** 3
 

@@ -30,20 +30,21 @@ def array_deck(ctx):
     """The five filter arrays and the injector's, driven from 1 V ac at each
     of the 16 codes, the code lines moved by alter between runs."""
     lines = ["* arrays at every code", ctx.header + ctx.cells + bench.drawn_copies(ctx)
-             + ctx.corner_params(), "vdd vdd 0 {vdd}", "vm md 0 0.45"]
+             + ctx.corner_params(),
+             "* top plates at the cells' trip point at typ (0.456 V in the fixtures)",
+             "vm md 0 0.456"]
     for bit in range(4):
         lines.append(f"vc{bit} c{bit} 0 0")
-    for name, cu, cf in bench.ARRAYS:
-        bank = "dg_capbank_drawn" if name.startswith("bq2") else "dg_capbank"
-        lines.append(f"va{name} a{name} md dc 0 ac 1\n"
-                     f"xa{name} a{name} 0 c0 c1 c2 c3 0 {bank} cu={cu} cf={cf}")
-    lines.append("vainj ainj md dc 0 ac 1\n"
-                 "xainj ainj 0 c0 c1 c2 c3 0 dg_capbank cu=4.85u cf=19.45u wsu=2u")
+    for name, block, instance in bench.ARRAYS + (("inj", "dg_injector", "xap"),):
+        bank = bench.device(block, instance, "dg_capbank")
+        if block == "dg_bq2":
+            bank = bank.replace("dg_capbank", "dg_capbank_drawn", 1)
+        lines.append(f"va{name} a{name} md dc 0 ac 1\nxa{name} a{name} 0 c0 c1 c2 c3 0 {bank}")
     control = ["set wr_singlescale", "set wr_vecnames"]
     currents = " ".join(f"i(va{name})" for name, _, _ in bench.ARRAYS) + " i(vainj)"
     for code in range(16):
         for bit in range(4):
-            control.append(f"alter vc{bit} = {ctx.vdd if (code >> bit) & 1 else 0}")
+            control.append(f"alter vc{bit} = {ctx.vddd if (code >> bit) & 1 else 0}")
         control += [f"ac lin 1 {bench.LOW_HZ:.0f} {bench.LOW_HZ:.0f}",
                     f"wrdata arrays_{code}.txt {currents}"]
     lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
