@@ -1,6 +1,6 @@
 # Model records
 
-Written by `make model-records` (benches/model_records.py) on commit 34a52fa, 2026-12-21 08:52 UTC. Every figure comes from the model, with its block parameters taken by the model bench's fixtures at typ (tt, 27 C, 1.20 V) and code 7, and the arrays measured alone at each code. None of it is a transistor figure of the channel.
+Written by `make model-records` (benches/model_records.py) on commit ce21dea, 2026-12-21 08:54 UTC. Every figure comes from the model, with its block parameters taken by the model bench's fixtures at typ (tt, 27 C, 1.20 V) and code 7, and the arrays measured alone at each code. None of it is a transistor figure of the channel.
 
 ## 1 Trim codes
 
