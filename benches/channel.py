@@ -187,10 +187,13 @@ def step_pacer():
     return "\n".join(lines) + "\n"
 
 
-def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ, nodeset=""):
-    """One test-mode sweep at 27 C and 1.20 V with the sequencer in d_cosim.
-    A nodeset from an earlier sweep of the same trim saves the source
-    stepping of the operating point."""
+def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ, nodeset="",
+                   conditions=None, extra_file=None):
+    """One test-mode sweep with the sequencer in d_cosim, at 27 C and 1.20 V
+    unless other conditions are given. A nodeset from an earlier sweep of
+    the same trim saves the source stepping of the operating point."""
+    conditions = conditions or ctx.trim_params()
+    extra_file = extra_file or f"trim_extra_{code_in}.txt"
     rtl = ROOT / "build" / "rtl" / "dg_seq.vvp"
     if not rtl.is_file():
         raise spice.SimulationError(f"{rtl} is missing: run make rtl")
@@ -213,7 +216,7 @@ def sequencer_deck(ctx, code_in, extra_save="", firing_delay_ps=0.0, vinj=VINJ, 
                  f"cdl2 fire 0 {load}\n")
     mark = CLOCK_EDGE_NS + 0.001
     return f"""* test-mode sweep, code_in {code_in}
-{ctx.header}{ctx.cells}{ctx.trim_params()}
+{ctx.header}{ctx.cells}{conditions}
 .include {ROOT / 'benches' / 'dg_seq_cosim.spice'}
 {supplies().replace('vinj_s 0 0.30', f'vinj_s 0 {vinj}')}
 * clock, a sine through 200 ohm
@@ -255,7 +258,7 @@ let strobe = v(strobe)
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt vdiff strobe
-{('wrdata trim_extra_' + str(code_in) + '.txt ' + extra_save) if extra_save else ''}
+{('wrdata ' + extra_file + ' ' + extra_save) if extra_save else ''}
 .endc
 .end
 """
@@ -314,6 +317,25 @@ def initial_solution(log):
     return ".nodeset\n" + "\n".join(out) + "\n"
 
 
+def at_trim_conditions(ctx):
+    return abs(ctx.temp - 27.0) < 0.01 and abs(ctx.vdd - 1.20) < 1e-4 and abs(ctx.vddd - 1.20) < 1e-4
+
+
+def corner_sweep(ctx, trim, extra_save=""):
+    """The sweep that the tester reads at the corner's own supply and
+    temperature, with CODE_IN, and so the injector code, at the trim's pick.
+    At 27 C and 1.20 V the trim's own sweep at that code is this sweep.
+    Source stepping fails at slow_cold, so the trim's start solution at
+    27 C is the nodeset from which Newton finds the corner's point."""
+    code = trim["code"]
+    (t, vdiff, strobe), log = run_sweep(ctx, code, "corner", extra_save=extra_save,
+                                        conditions=ctx.corner_params(),
+                                        extra_file="corner_extra.txt",
+                                        nodeset=trim["nodeset"])
+    firings = procedure.analyse(t, vdiff, strobe)
+    return dict(code=code, firings=firings, log=log, t=t, vdiff=vdiff, strobe=strobe)
+
+
 def nominal_peak_s():
     return target.nominal_peak_time(TAU_INJ)
 
@@ -361,6 +383,7 @@ def trim(ctx, start_code=NOMINAL_CODE, **kwargs):
         search.record(code, pick, firings[code].peak_time - nominal)
     chosen = sweeps[search.code]
     chosen["sweeps"] = len(sweeps)
+    chosen["nodeset"] = nodeset
     if chosen["pick"] != search.code:
         print(f"trim: no code agrees exactly; code {search.code}, the nearer end of the bracket")
     # the extra nodes of the chosen sweep, which the last sweep may not be

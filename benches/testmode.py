@@ -23,22 +23,33 @@ def main():
     args = parser.parse_args()
     ctx = channel.Context("testmode", args.corner)
 
-    # The sweep runs at 27 C and 1.20 V whatever the corner: it is the trim
-    trim = channel.trim(ctx, extra_save=EXTRA)
-    firings = trim["firings"]
+    # The trim sweeps at 27 C and 1.20 V for the corner's process. The tester
+    # then reads one sweep at the corner's own supply and temperature with
+    # the picked code held, which at 27 C and 1.20 V is the trim's own sweep.
+    at_trim = channel.at_trim_conditions(ctx)
+    trim = channel.trim(ctx, extra_save=EXTRA if at_trim else "")
     code = trim["code"]
-    peak_times = [f.peak_time for f in firings]
-
-    print(f"corner {ctx.corner}: sweeps at 27 C, 1.20 V; injector code = filter code = {code} "
+    print(f"corner {ctx.corner}: trim at 27 C, 1.20 V; injector code = filter code = {code} "
           f"after {trim['sweeps']} sweeps")
     print(f"nominal peak time {trim['nominal'] * 1e12:.1f} ps")
+    if at_trim:
+        sweep, extra = trim, ctx.folder / "trim_extra.txt"
+    else:
+        print("  code  peak time (ps)  amplitude (mV), trim sweep")
+        for f in trim["firings"]:
+            print(f"  {f.code:4d}  {f.peak_time * 1e12:14.1f}  {f.amplitude * 1e3:14.1f}")
+        sweep, extra = channel.corner_sweep(ctx, trim, extra_save=EXTRA), ctx.folder / "corner_extra.txt"
+    firings = sweep["firings"]
+    peak_times = [f.peak_time for f in firings]
+    print(f"sweep read by the tester: {ctx.temp:g} C, {ctx.vdd:g} V, code_in {code}")
+    print("  code  peak time (ps)  amplitude (mV)")
     for f in firings:
-        print(f"  code {f.code:2d}  peak time {f.peak_time * 1e12:7.1f} ps  amplitude {f.amplitude * 1e3:6.1f} mV")
+        print(f"  {f.code:4d}  {f.peak_time * 1e12:14.1f}  {f.amplitude * 1e3:14.1f}")
 
     # TIA outputs and plate voltages in the selected slot
-    data = figures.read_wrdata(ctx.folder / "trim_extra.txt")
+    data = figures.read_wrdata(extra)
     t = data["time"]
-    strobe_rises = procedure.strobe_rises(trim["t"], trim["strobe"])
+    strobe_rises = procedure.strobe_rises(sweep["t"], sweep["strobe"])
     fire_time = strobe_rises[code]
     window = (t > fire_time) & (t < fire_time + 8e-9)
     tp, tn = data["v(xdut.tp)"], data["v(xdut.tn)"]
@@ -56,7 +67,7 @@ def main():
         for delay in (0.2e-9, 1.3e-9):
             share = np.interp(fire_rise + delay, t, data[node]) / channel.VINJ
             local = np.interp(fire_rise + delay, t, data[node]) / np.interp(fire_rise + delay, t, data["v(vinj)"])
-            print(f"{label} at FIRE + {delay * 1e9:.1f} ns: {share:.3f} of 0.30 V, "
+            print(f"{label} at FIRE + {delay * 1e9:.1f} ns: {share:.3f} of {channel.VINJ:.2f} V, "
                   f"{local:.3f} of the VINJ pin")
 
     ctx.report(code=code,

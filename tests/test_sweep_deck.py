@@ -97,3 +97,38 @@ def test_start_solution_without_channel_nodes_fails():
 def test_start_solution_garbled_value_fails():
     with pytest.raises(ValueError):
         channel.initial_solution(LOG.replace("0.452031", "0.45x"))
+
+
+# -----------------------------------------------------------------------------
+# Supply and temperature of a sweep
+# -----------------------------------------------------------------------------
+def conditions(deck):
+    """The last .temp and the last vdd of a deck, which are the ones
+    ngspice uses."""
+    temps = [line.split()[1] for line in deck.splitlines() if line.startswith(".temp ")]
+    vdds = [word.split("=")[1] for line in deck.splitlines() if line.startswith(".param ")
+            for word in line.split() if word.startswith("vdd=")]
+    return float(temps[-1]), float(vdds[-1])
+
+
+def test_trim_sweep_runs_at_27_c_and_1v2(tmp_path, monkeypatch):
+    monkeypatch.setenv("DG_RUNS", str(tmp_path))
+    ctx = channel.Context("sweep", "slow_cold")
+    assert conditions(channel.sequencer_deck(ctx, 4)) == (27.0, 1.2)
+
+
+def test_corner_sweep_runs_at_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("DG_RUNS", str(tmp_path))
+    for corner, expected in (("slow_cold", (-20.0, 1.14)), ("fast_cold", (-20.0, 1.26)),
+                             ("slow_hot", (85.0, 1.14))):
+        ctx = channel.Context("sweep", corner)
+        deck = channel.sequencer_deck(ctx, 4, conditions=ctx.corner_params())
+        assert conditions(deck) == expected
+
+
+def test_only_typ_sweeps_at_the_trim_conditions(tmp_path, monkeypatch):
+    monkeypatch.setenv("DG_RUNS", str(tmp_path))
+    assert channel.at_trim_conditions(channel.Context("sweep", "typ"))
+    assert channel.at_trim_conditions(channel.Context("sweep", "sf_typ"))
+    for corner in ("slow_cold", "slow_hot", "fast_cold", "sf_cold_lv", "ss_wcs_hot_hv"):
+        assert not channel.at_trim_conditions(channel.Context("sweep", corner))
