@@ -172,7 +172,29 @@ R9 to R13 come from measurements of the first cut against the plan, and R14 to R
      - make mismatch from 2026-12-21 04:01 to 04:23 UTC on commit 49a1318 (doc/mismatch.md): output offset -25.7 to +8.1 mV over eight seeds (10.9 mV sample sigma), about the first cut's, f3 248.7 to 259.4 MHz at the picked codes 4 to 6, BQ2's Q 0.852 to 0.975 at code 7
      - recorded
 
-4 Budgets
+4 Third round: the signed-off channel
+=====================================
+
+The signed-off channel was measured against its own rows at each corner's own supply and temperature. The case below is covered by the run in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 30 8
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+     - State
+   * - R31
+     - Amplitude judged at typ alone; at the corners' own supply and temperature it spans 89.1 to 119.5 mV.
+     - high
+     - Bench sweeps at the corner. Three injector splits left out; every node needs a larger MIM share.
+     - row testmode_amplitude_corners, missed
+     - open
+
+5 Budgets
 =========
 
 The power, noise and trim budgets were recomputed with the plan and showed no fault. The figures measured on the transistors are in the README's results table.

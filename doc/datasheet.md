@@ -228,6 +228,8 @@ The two slow corners share their trim, because it is searched at 27 C and 1.20 V
 
 The crossed corners pick codes 3 to 10 (section 11), and the mismatch seeds at typ codes 4 to 6. No corner or crossing picks 0, 1, 14 or 15.
 
+The test amplitude is read as a tester reads it at a corner: one sweep at the corner's own supply and temperature, with the picked code as CODE_IN, so that ICODE equals it. The amplitude follows the channel's transimpedance at the held code, and it leaves the 90 to 110 mV window at the slow process when cold and at the fast process when hot. The test charge is an all-MIM copy of a filter node that is only partly MIM, so it does not fall with the node where rppd and MIM are high, and the filter sections' gains fall by about 2 % each from 27 to 85 C. The figures over process, supply and temperature and three attempts on the injector are in the design note on the test-mode amplitude at the corners, and section 12 lists the row.
+
 The landing misses its window (242.5 to 257.5 MHz) at typ and for the slow process. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 15 ps after the nominal 800 ps (814.7 ps in the sweep of section 6, injector at code 6), so the tester picks code 6, where the channel is at 262.2 MHz. A sweep at typ with VINJ of 30 mV instead of 0.30 V put the peak time at code 6 at 778.4 ps against 786.8 ps, so the pulse's own amplitude makes only about 8 ps of the lateness, and the rest is in the channel's small-signal response. BQ2 inside the channel fits by its magnitude to 518.9 MHz at code 7 (3.6 % low), against 537.8 MHz for its complex fit alone, because the magnitude fit folds the cells' excess phase into the pair; that phase delays the pulse without moving the -3 dB point much. Section 12 lists the attempts.
 
 ## 9 Model
@@ -301,9 +303,12 @@ Every row that is not met is listed in signoff/pending with its reason and attem
 |---|---|---|---|
 | trim_landing | 254.8 MHz for the fast process; 262.2 MHz at typ and 260.2 MHz for the slow process | 242.5 to 257.5 MHz | the test pulse peaks late against the channel's bandwidth, so the trim picks the code above (section 8.3) |
 | testmode_amplitude | 89.3 to 110.1 mV over the eight samples | 90 to 110 mV | the samples spread by 21 mV about 99.7 mV, so both ends sit just outside; the pick sets the amplitude, as for the landing |
+| testmode_amplitude_corners | 89.1 to 119.5 mV over process, supply and temperature | 90 to 110 mV | the test charge does not follow the partly MIM filter nodes over process, and the sections' gains fall with temperature; three attempts on the injector left out (section 8.3) |
 | shape_20db | 2.497 at slow_cold, 2.558 to 2.568 elsewhere | 2.528 to 2.684 | the slow corners pick code 4, where BQ2 is slower against the other sections than at code 7 |
 | bq2_f0 | 9.34 % at fast_cold and code 0, at most 4.38 % elsewhere | 5 % | the cells and the rows' wiring fill most of BQ2's nodes at code 0, so its range is 1.72 at fast_cold against 1.93 |
 | crossed corners | see section 11 | the specification's rows | the landing at seven crossings and five one-corner misses |
 | sweep CPU | about 63 s of CPU for one test-mode sweep, 2 to 4 minutes for a bench run with its trim | 40 s and 90 s | section 5 of the design note on sweep CPU |
+| plate switch at slow_cold | 0.987 of the VINJ pin at FIRE + 1.3 ns | 0.99 | the feed current still flows through the switch at that time; 0.992 at typ |
+| BQ1 and the real pole drawn | schematics with estimated wire loads | a configuration of kind analog each, with its locked row | not built yet |
 
-The first four are rows of sign-off, which signoff lists as failed and signoff/pending as open. Three or more attempts are recorded for each in the design notes named in signoff/pending. The node budget of the drawn BQ2 behind bq2_f0 is an open item of its own there, with its next steps.
+The first five are rows of sign-off, which signoff lists as failed and signoff/pending as open. Three or more attempts are recorded for each in the design notes named in signoff/pending. The node budget of the drawn BQ2 behind bq2_f0 is an open item of its own there, with its next steps.
