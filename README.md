@@ -55,7 +55,8 @@ The table lists every row of the specification's limits with its figure at each 
 | closed-loop biquad alone, extracted layout, codes 0 and 15 (deg) | at least 50 | 52.6 | 50.9 | 53.9 | 53.3 | met (signoff/bq2.toml) |
 | supply power (mW) | at most 12 | 4.48 | | | | met (typ only) |
 | test-mode amplitude, 8 mismatch samples at typ (mV) | 90 to 110 | 89.3 to 110.1 | | | | missed, pending |
-| test-mode peak time, smallest step (ps) | at least 1 | 26.5 | 33.0 | 33.0 | 21.5 | met |
+| test-mode amplitude at the corner's own supply and temperature (mV) | 90 to 110 | 103.5 | 118.5 | 103.9 | 103.3 | missed at slow_cold, pending |
+| test-mode peak time, smallest step (ps) | at least 1 | 26.5 | 32.6 | 33.8 | 21.2 | met |
 | pulse shape error, typ row (%) | at most 3 | 2.07 | | | | met |
 | pulse shape error, every corner (%) | at most 3 | 2.07 | 1.98 | 0.72 | 1.58 | met |
 | TIA loop phase margin (deg) | at least 45 | 79.4 | 77.7 | 79.6 | 79.2 | met |
@@ -87,13 +88,13 @@ The project's own rows are listed below.
 
 Power is taken from the supply current of the pulse transient at 1.20 V and excludes the sequencer's own supply. Noise is an estimate from .noise with the injector idle.
 
-Two causes remain behind the misses. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 21 ps after the tester's nominal time, so the trim picks the code above and lands 4 to 5 % fast at typ and for the slow process. The drawn BQ2's cells and wiring still fill most of its nodes at code 0, so it is 9.3 % slow there at fast_cold. The design notes on the trim array drawn in blocks, on BQ2's trim range on the redrawn arrays and on BQ1 off its target give the attempts. HD3 was set by ripple on VF at twice the signal frequency, which 50 pF of MOS capacitance on the rail now holds down (design note on HD3 of the closed-loop biquad).
+Three causes remain behind the misses. At typ and code 7 the channel is at 250.4 MHz, but its test pulse peaks about 21 ps after the tester's nominal time, so the trim picks the code above and lands 4 to 5 % fast at typ and for the slow process. The drawn BQ2's cells and wiring still fill most of its nodes at code 0, so it is 9.3 % slow there at fast_cold. The test-mode amplitude, read at each corner's own supply and temperature, follows the transimpedance at the held code: the all-MIM test charge does not fall with the partly MIM filter nodes where rppd and MIM are high, and the sections' gains fall by about 2 % each from 27 to 85 C. Over process, supply and temperature it spans 89.1 to 119.5 mV, and three attempts on the injector were left out (design note on the test-mode amplitude at the corners). The design notes on the trim array drawn in blocks, on BQ2's trim range on the redrawn arrays and on BQ1 off its target give the attempts. HD3 was set by ripple on VF at twice the signal frequency, which 50 pF of MOS capacitance on the rail now holds down (design note on HD3 of the closed-loop biquad).
 
 ### 2.2 Runs
 
-The figures of section 2.1 come from `make check` on commit 39b3660 on 2026-12-21 from 07:51 to 08:17 UTC: 310 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with the four rows of signoff/pending as its only failures and its three planted faults caught. The circuits are those of the sign-off of commit 49a1318, and every transistor figure agrees with that run to the digits printed in section 2.1; the model, the logic and the flow rows are new.
+The figures of section 2.1 come from `make check` on commit be06868 on 2026-12-21 from 18:02 to 18:20 UTC: 313 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with the five rows of signoff/pending as its only failures and its three planted faults caught. The circuits are those of the sign-off of commit 49a1318. The testmode bench now reads its sweep at the corner's own supply and temperature, and every figure outside its two rows agrees with the run of commit 39b3660 to the digits printed in section 2.1.
 
-`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %), f-20/f3 and the test-mode amplitude each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, the test-mode amplitude at three (89.1 to 111.3 mV, read at each crossing's own supply and temperature), and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %) and f-20/f3 each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
 
 ![Transimpedance and group delay at typ](doc/plots/ac_typ.png)
 
@@ -115,7 +116,7 @@ Two commands do all the set-up on a fresh machine that has the tools of section 
 | `make check` | builds, runs the tests (`python3 -m pytest -q tests`) and then `signoff run` on each configuration in signoff/ |
 | `make headroom` | the unit transconductor swept in L at the cold corners, the sizing run of the design review |
 | `make review` | the design-review runs outside sign-off (charge linearity, firing delay, each section's fit inside the channel, HD3 by section, BQ2's Q under excess phase) |
-| `make crossings` | the trim, the ac, pulse and hd3 benches and the stab and startup decks at the crossed corners, written to doc/crossings.md |
+| `make crossings` | the trim and the test-mode sweep at each crossing's own supply and temperature, the ac, pulse and hd3 benches and the stab and startup decks at the crossed corners, written to doc/crossings.md |
 | `make mismatch` | eight mismatch seeds at typ, written to doc/mismatch.md |
 | `make model-records` | the model at every code, HD3 against level, the long noise band and BQ2's Q under excess phase, written to doc/model.md |
 | `make plots` | the datasheet's curves: their bench runs, then the PNG files in doc/plots/ |
@@ -131,14 +132,15 @@ The times below were measured on this machine (8 cores) on the present circuits,
 | Run | Measured | Budget |
 |---|---|---|
 | one test-mode sweep of 16 codes (280 ns transient) | about 63 s of CPU at typ (design note on sweep CPU, section 5) | 40 s |
-| one bench run with its trim (two or three sweeps) and its measurement | 1.9 to 5.5 minutes | 90 s |
-| the model bench, with its trim, the channel's ac and its fixtures | 2.3 to 3.3 minutes | |
+| one bench run with its trim (two or three sweeps) and its measurement | 1.5 to 4.3 minutes | 90 s |
+| the sweep at a corner's own supply and temperature, after the trim | about 54 s of CPU at slow_cold (the testmode bench there took 161 s of CPU for two trim sweeps and this one, 2026-12-21 17:29 UTC) | 40 s |
+| the model bench, with its trim, the channel's ac and its fixtures | 1.6 to 2.7 minutes | |
 | the sequencer's flow bench (OpenROAD on 2 cores, and its timing runs) | 2.0 minutes | |
 | the logic testbench in Icarus | 1 s | |
-| `signoff run signoff/channel.toml`, 8 cores | 15.9 minutes of benches, then 8.4 minutes of planted faults | 30 minutes for a whole run |
-| `signoff run signoff/bq2.toml` | 1.2 minutes | |
-| `make check` (tests and both sign-off runs) | 25.9 minutes | |
-| `python3 -m pytest -q tests`, 310 tests | 30 s | |
+| `signoff run signoff/channel.toml`, 8 cores | 12.0 minutes of benches, then 5.1 minutes of planted faults | 30 minutes for a whole run |
+| `signoff run signoff/bq2.toml` | about 1 minute (its checks 60 s) | |
+| `make check` (tests and both sign-off runs) | 18.2 minutes | |
+| `python3 -m pytest -q tests`, 313 tests | 21 s | |
 
 The planted wire-load fault reruns the model bench at the four corners, two at a time, and its trims take three sweeps at the slow corners, so it sets most of the faults' time.
 

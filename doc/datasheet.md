@@ -86,7 +86,7 @@ The locked corners are listed below.
 
 ## 5 Electrical characteristics
 
-The figures of this section, and those that sections 7 to 10 attribute to the run of section 5, come from `make check` on commit 39b3660, on 2026-12-21 from 07:51 to 08:17 UTC, with the circuits that this datasheet describes. 310 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN: 27 of its 31 rows were met, the four that failed stand in signoff/pending (section 12), and its three planted faults (a compensation capacitor returned to VSS, a top-level wire load entered a thousand times too large, FIRE one cycle late) were each caught by their rows.
+The figures of this section, and those that sections 7 to 10 attribute to the run of section 5, come from `make check` on commit be06868, on 2026-12-21 from 18:02 to 18:20 UTC, with the circuits that this datasheet describes. 313 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN: 27 of its 32 rows were met, the five that failed stand in signoff/pending (section 12), and its three planted faults (a compensation capacitor returned to VSS, a top-level wire load entered a thousand times too large, FIRE one cycle late) were each caught by their rows. The circuits are those of the run of commit 39b3660, and every figure of the table below outside the two testmode rows is the same as in that run to the digits printed.
 
 The table gives each row of the specification and of the project's own configuration at each locked corner, as signoff recorded it in the run's values.csv. A row on the mismatch samples at typ gives the range over the eight samples. The ac, hd3, noise, loop, pulse, testmode and model benches trim the channel at 27 C and 1.20 V for the corner's process first and then measure at the corner with the code that the tester procedure picked. The bq2 bench and the stab, startup and psr decks run at fixed codes, and the logic and flow benches at no analog corner.
 
@@ -101,7 +101,8 @@ The table gives each row of the specification and of the project's own configura
 | closed_loop_pm | at least 50 deg | 54.56 | 52.14 | 55.18 | 53.98 | transistors, BQ2 extracted | met |
 | power | at most 12 mW | 4.481 |  |  |  | transistors, BQ2 extracted | met |
 | testmode_amplitude | 90 to 110 mV | 89.31 to 110.1 |  |  |  | transistors, BQ2 extracted | missed |
-| testmode_monotonic | at least 1 ps | 26.47 | 32.96 | 32.96 | 21.49 | transistors, BQ2 extracted | met |
+| testmode_amplitude_corners | 90 to 110 mV | 103.5 | 118.5 | 103.9 | 103.3 | transistors, BQ2 extracted | missed |
+| testmode_monotonic | at least 1 ps | 26.47 | 32.6 | 33.8 | 21.18 | transistors, BQ2 extracted | met |
 | dynamic_range | at least 46 dB | 48.05 | 48.18 | 47.02 | 49.3 | model | met (stretch) |
 | function_typ | at most 3 % | 2.069 |  |  |  | transistors, BQ2 extracted | met |
 | function | at most 3 % | 2.069 | 1.977 | 0.7246 | 1.577 | transistors, BQ2 extracted | met |
@@ -278,22 +279,22 @@ Some behaviour is exactly as built and worth knowing at the tester. CODE and ICO
 
 ## 11 Crossed corners and mismatch
 
-`make crossings` (doc/crossings.md) trims and measures the channel at eight crossed corners: slow transistors with low passives at -20 C and 1.14 V, slow transistors with high passives at 85 C and 1.26 V, fast transistors with low passives at 85 C and 1.14 V, fast transistors with high passives at -20 C and 1.26 V, and the sf and fs corners at 27 C and at -20 C and 1.14 V. The run on commit 49a1318 (2026-12-21 04:01 to 04:32 UTC, the circuits of this datasheet) gives the figures below.
+`make crossings` (doc/crossings.md) trims and measures the channel at eight crossed corners: slow transistors with low passives at -20 C and 1.14 V, slow transistors with high passives at 85 C and 1.26 V, fast transistors with low passives at 85 C and 1.14 V, fast transistors with high passives at -20 C and 1.26 V, and the sf and fs corners at 27 C and at -20 C and 1.14 V. The run on commit e314574 (2026-12-21 17:55 to 18:01 UTC, the circuits of this datasheet) gives the figures below. The test amplitude comes from a sweep at each crossing's own supply and temperature with the code picked at 27 C and 1.20 V.
 
 | Corner | Code | Rt (dBohm) | f3 (MHz) | Landing (MHz) | f-20/f3 | Shape (%) | HD3 (dBc) | Test amplitude (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_bcs_cold | 10 | 59.80 | 267.5 | 262.7 | 2.514 | 2.35 | -46.9 | 106.0 |
-| ss_wcs_hot_hv | 4 | 60.41 | 253.2 | 260.2 | 2.554 | 0.80 | -46.5 | 112.6 |
-| ff_bcs_hot_lv | 10 | 58.20 | 247.4 | 254.8 | 2.627 | 0.26 | -42.6 | 97.2 |
-| ff_wcs_cold | 3 | 60.71 | 270.1 | 264.9 | 2.557 | 3.31 | -41.5 | 102.6 |
+| ss_bcs_cold | 10 | 59.80 | 267.5 | 262.7 | 2.514 | 2.35 | -46.9 | 111.3 |
+| ss_wcs_hot_hv | 4 | 60.41 | 253.2 | 260.2 | 2.554 | 0.80 | -46.5 | 104.6 |
+| ff_bcs_hot_lv | 10 | 58.20 | 247.4 | 254.8 | 2.627 | 0.26 | -42.6 | 89.1 |
+| ff_wcs_cold | 3 | 60.71 | 270.1 | 264.9 | 2.557 | 3.31 | -41.5 | 109.2 |
 | sf_typ | 6 | 59.95 | 262.7 | 262.7 | 2.563 | 2.10 | -44.8 | 105.1 |
 | fs_typ | 6 | 59.75 | 262.1 | 262.1 | 2.569 | 2.06 | -44.6 | 102.7 |
-| sf_cold_lv | 6 | 60.37 | 267.4 | 262.7 | 2.538 | 2.58 | -44.0 | 105.1 |
-| fs_cold_lv | 6 | 60.17 | 267.2 | 262.1 | 2.542 | 2.59 | -44.0 | 102.7 |
+| sf_cold_lv | 6 | 60.37 | 267.4 | 262.7 | 2.538 | 2.57 | -44.0 | 110.8 |
+| fs_cold_lv | 6 | 60.17 | 267.2 | 262.1 | 2.542 | 2.59 | -44.0 | 108.5 |
 
-Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg, BQ1 70.2 to 76.0, common mode 74.9 to 81.4, rails 58.3 to 84.1, start-up 0.96 to 1.89 us). What misses is the landing at seven of them, the transimpedance at ff_bcs_hot_lv (58.20 against 58.5 dBohm), the bandwidth and the shape error at ff_wcs_cold (270.1 MHz, 3.31 %), f-20/f3 at ss_bcs_cold (2.514) and the test amplitude at ss_wcs_hot_hv (112.6 mV).
+Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg, BQ1 70.2 to 76.0, common mode 74.9 to 81.4, rails 58.3 to 84.1, start-up 0.96 to 1.89 us). What misses is the landing at seven of them, the transimpedance at ff_bcs_hot_lv (58.20 against 58.5 dBohm), the bandwidth and the shape error at ff_wcs_cold (270.1 MHz, 3.31 %), f-20/f3 at ss_bcs_cold (2.514), and the test amplitude at ss_bcs_cold (111.3 mV), sf_cold_lv (110.8 mV) and ff_bcs_hot_lv (89.1 mV).
 
-`make mismatch` (doc/mismatch.md) trims and measures eight fixed seeds of the kit's mismatch at typ, on the same commit (2026-12-21 04:01 to 04:23 UTC). The picked codes are 4 to 6, the bandwidth at the pick 248.7 to 259.4 MHz, the transimpedance 59.19 to 60.39 dBohm, BQ2's Q at code 7 0.852 to 0.975, and the output offset -25.7 to +8.1 mV (10.9 mV sample sigma). The specification sets no offset limit. The test-mode amplitude over the same eight seeds is a row of section 5.
+`make mismatch` (doc/mismatch.md) trims and measures eight fixed seeds of the kit's mismatch at typ, on commit 49a1318 (2026-12-21 04:01 to 04:23 UTC), whose circuits are those of this datasheet. The picked codes are 4 to 6, the bandwidth at the pick 248.7 to 259.4 MHz, the transimpedance 59.19 to 60.39 dBohm, BQ2's Q at code 7 0.852 to 0.975, and the output offset -25.7 to +8.1 mV (10.9 mV sample sigma). The specification sets no offset limit. The test-mode amplitude over the same eight seeds is a row of section 5.
 
 ## 12 Open items
 
@@ -307,8 +308,8 @@ Every row that is not met is listed in signoff/pending with its reason and attem
 | shape_20db | 2.497 at slow_cold, 2.558 to 2.568 elsewhere | 2.528 to 2.684 | the slow corners pick code 4, where BQ2 is slower against the other sections than at code 7 |
 | bq2_f0 | 9.34 % at fast_cold and code 0, at most 4.38 % elsewhere | 5 % | the cells and the rows' wiring fill most of BQ2's nodes at code 0, so its range is 1.72 at fast_cold against 1.93 |
 | crossed corners | see section 11 | the specification's rows | the landing at seven crossings and five one-corner misses |
-| sweep CPU | about 63 s of CPU for one test-mode sweep, 2 to 4 minutes for a bench run with its trim | 40 s and 90 s | section 5 of the design note on sweep CPU |
-| plate switch at slow_cold | 0.987 of the VINJ pin at FIRE + 1.3 ns | 0.99 | the feed current still flows through the switch at that time; 0.992 at typ |
+| sweep CPU | about 63 s of CPU for one test-mode sweep, 1.5 to 4.3 minutes for a bench run with its trim | 40 s and 90 s | section 5 of the design note on sweep CPU |
+| plate switch at the slow corners | 0.987 of the VINJ pin at FIRE + 1.3 ns | 0.99 | the feed current still flows through the switch at that time; 0.991 at typ and 0.994 at fast_cold |
 | BQ1 and the real pole drawn | schematics with estimated wire loads | a configuration of kind analog each, with its locked row | not built yet |
 
 The first five are rows of sign-off, which signoff lists as failed and signoff/pending as open. Three or more attempts are recorded for each in the design notes named in signoff/pending. The node budget of the drawn BQ2 behind bq2_f0 is an open item of its own there, with its next steps.
