@@ -190,7 +190,7 @@ The signed-off channel was measured against its own rows at each corner's own su
    * - R31
      - Amplitude judged at typ alone; at the corners' own supply and temperature it spans 89.1 to 119.5 mV.
      - high
-     - Bench sweeps at the corner. Three injector splits left out; every node needs a larger MIM share.
+     - Bench sweeps at the corner. Three injector splits left out. Nodes need a larger MIM share.
      - row testmode_amplitude_corners, missed
      - open
 

@@ -16,7 +16,7 @@ The supply moves the amplitude by under 1 %. The peak time stays monotonic every
 
 The amplitude is the test charge through the channel's transimpedance, shaped by a filter whose bandwidth the trim holds. Two parts move it.
 
-The process part comes from the charge. The trim picks the code that puts the filter's R C on target, and a filter node is only partly MIM (about 30 % in the drawn BQ2 and near 60 % in BQ1 at code 7, estimates from the array sizes), so the pick does not scale the injector's all-MIM copy of the node with the node. At the pick the charge is almost the same at the three processes (19.8 lsb at code 4 times 1.1 for wcs MIM, 21.8 lsb at code 6, 25.8 lsb at code 10 times 0.9), while the transimpedance follows the absolute rppd of RF: 60.93, 59.83 and 58.78 dBohm at the three picks (section fits of benches/channel.py at 27 C and 1.20 V).
+The process part comes from the charge. The trim picks the code that puts the filter's R C on target, and a filter node is only partly MIM (about 30 % in the drawn BQ2 and near 60 % in BQ1 at code 7, estimates from the array sizes), so at the picked code the injector's all-MIM copy of the node does not scale as the node does. At the pick the charge is almost the same at the three processes (19.8 lsb at code 4 times 1.1 for wcs MIM, 21.8 lsb at code 6, 25.8 lsb at code 10 times 0.9), while the transimpedance follows the absolute rppd of RF: 60.93, 59.83 and 58.78 dBohm at the three picks (section fits of benches/channel.py at 27 C and 1.20 V).
 
 The temperature part comes from the gain ratios. At a held code the section fits at tt and code 6 give the figures below (same function, run by hand at each condition).
 
@@ -41,7 +41,7 @@ Each attempt splits the injector's fixed part between a charge array on the TIA 
 | 2 | 7.5 lsb fixed, 55.7 fF lsb | 101.9, 99.5, 101.8 | 92.2 to 108.3 | 79.2 to 101.2 |
 | 3 | 12.0 lsb fixed, 44.1 fF lsb | 101.2, 104.6, 111.5 | 92.8 to 118.3 | 86.1 to 106.6 |
 
-The corners are the eight conditions of section 1 and the three trims. Attempt 1 missed at the slow process at -20 C and 1.26 V. Attempt 2 held every corner but the sample that picks code 4 fell to 79.2 mV, so the spread over mismatch, already outside the window, grew from 10.7 % to 20.8 % below the nominal. Attempt 3 was chosen on the two runs before it as the split that keeps the mismatch spread near its old value. It kept little of the corners' gain (118.3 mV at the slow process when cold), and its sample at code 4 still fell to 86.1 mV. Every attempt was left out, and the injector is as built.
+The corners are the eight conditions of section 1 and the three trims. Attempt 1 missed at the slow process at -20 C and 1.26 V. Attempt 2 held every corner, but its mismatch sample that picks code 4 fell to 79.2 mV, so the spread over mismatch, already outside the window, grew from 10.7 % to 20.8 % below the nominal. Attempt 3 was chosen on the runs before it as the split that keeps the mismatch spread near its old value. It kept little of the corners' gain (118.3 mV at the slow process when cold), and its sample at code 4 still fell to 86.1 mV. Every attempt was left out, and the injector is as built.
 
 ## 4 Analysis
 
