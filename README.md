@@ -94,7 +94,7 @@ Three causes remain behind the misses. At typ and code 7 the channel is at 250.4
 
 The figures of section 2.1 come from `make check` on commit be06868 on 2026-12-21 from 18:02 to 18:20 UTC: 313 tests passed, `signoff run signoff/bq2.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with the five rows of signoff/pending as its only failures and its three planted faults caught. The circuits are those of the sign-off of commit 49a1318. The testmode bench now reads its sweep at the corner's own supply and temperature, and every figure outside its two rows agrees with the run of commit 39b3660 to the digits printed in section 2.1.
 
-`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, the test-mode amplitude at three (89.1 to 111.3 mV, read at each crossing's own supply and temperature), and the transimpedance (58.20 dBohm at ff_bcs_hot_lv), the bandwidth (270.1 MHz), the shape error (3.31 %) and f-20/f3 each miss at one, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
+`make mismatch` (doc/mismatch.md) and `make crossings` (doc/crossings.md) record the mismatch seeds and the crossed corners with the run that made them. At the eight crossed corners the picked codes stay within 3 to 10, HD3 is -41.5 to -46.9 dBc, and every loop margin and start-up time holds. The landing misses at seven of them for the cause above, and the test-mode amplitude at three (89.1 to 111.3 mV, read at each crossing's own supply and temperature). The transimpedance misses at 85 C with fast transistors and bcs passives, at either supply (58.20 dBohm at ff_bcs_hot_lv), and the bandwidth (270.1 MHz), the shape error (3.31 %) and f-20/f3 each miss at one crossing, as signoff/pending lists. Over eight mismatch seeds at typ the output offset is -25.7 to +8.1 mV (10.9 mV sample sigma), and the picked codes are 4 to 6. The design-review runs and the figures in doc/design_review.rst come from the benches named there. The curves below come from `make plots` of 2026-12-21 (06:45 to 07:01 UTC) on the circuits of commit 648c936 and BQ2's extracted layout: the test-mode trim at typ (code 6), whose code the ac bench then took, and the pulse bench at slow_cold and fast_cold with their own trims. The datasheet (doc/datasheet.md, section 6) has the rest of the curves.
 
 ![Transimpedance and group delay at typ](doc/plots/ac_typ.png)
 

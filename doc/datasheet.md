@@ -62,7 +62,7 @@ dg_seq holds the code registers and the test-mode sequencer, in sg13g2 standard 
 
 ## 4 Operating conditions
 
-The channel is specified over the conditions below. The four locked corners combine them, and the crossed corners of section 11 cover the other combinations.
+The channel is specified over the conditions below. The four locked corners combine them, and the crossed corners of section 11 cover eight of the other combinations.
 
 | Parameter | Range |
 |---|---|
@@ -207,7 +207,7 @@ The sequencer's states are listed below.
 The procedure ships with the channel as tester/procedure.py (`python3 -m tester.procedure CAPTURE --nominal-ps T`). It reads a capture of the differential output and STROBE (columns time, vdiff, strobe) and proceeds as follows.
 
 1. Write the starting code (7) to CODE_IN, raise TEST and START, and capture until DONE.
-2. Split the capture at the 16 rising edges of STROBE. In each window, take the pulse's peak (a parabola through the largest sample and its neighbours), its baseline at the window's start, its amplitude, and its peak time, from its own leading half-maximum crossing to its peak.
+2. Split the capture at the 16 rising edges of STROBE. In each window, take the pulse's peak (a parabola through the largest sample and its neighbours), its baseline at the window's start, its amplitude, and its peak time, from its own leading half-maximum crossing to its peak. The capture is averaged over sweeps until each slot's peak time repeats within 1 ps, because a single capture carries the channel's own output noise.
 3. Pick the code whose peak time is nearest the nominal one, which is the ideal fifth-order target's peak time at 250 MHz for the injector's 1 ns time constant.
 4. If the pick differs from the injector code of the sweep, sweep again with the code half way towards the pick (the pick itself when one code away) as CODE_IN, inside the bracket that the sweeps so far leave. Stop when the pick equals the injector code. When no code agrees, take the end of the bracket whose own slot is nearest the nominal peak time. At most five sweeps are made.
 5. Write the code to CODE_IN and lower TEST.
@@ -292,7 +292,7 @@ Some behaviour is exactly as built and worth knowing at the tester. CODE and ICO
 | sf_cold_lv | 6 | 60.37 | 267.4 | 262.7 | 2.538 | 2.57 | -44.0 | 110.8 |
 | fs_cold_lv | 6 | 60.17 | 267.2 | 262.1 | 2.542 | 2.59 | -44.0 | 108.5 |
 
-Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg, BQ1 70.2 to 76.0, common mode 74.9 to 81.4, rails 58.3 to 84.1, start-up 0.96 to 1.89 us). What misses is the landing at seven of them, the transimpedance at ff_bcs_hot_lv (58.20 against 58.5 dBohm), the bandwidth and the shape error at ff_wcs_cold (270.1 MHz, 3.31 %), f-20/f3 at ss_bcs_cold (2.514), and the test amplitude at ss_bcs_cold (111.3 mV), sf_cold_lv (110.8 mV) and ff_bcs_hot_lv (89.1 mV).
+Every loop margin and start-up time holds at the crossings (TIA 77.4 to 81.1 deg, BQ1 70.2 to 76.0, common mode 74.9 to 81.4, rails 58.3 to 84.1, start-up 0.96 to 1.89 us). What misses is the landing at seven of them, the transimpedance at 85 C with fast transistors and bcs passives, at either supply (58.20 against 58.5 dBohm at ff_bcs_hot_lv; the slow process at 85 C gives 60.40 dBohm at 1.14 V in section 5 and 60.41 at 1.26 V above, so the supply moves it by about 0.01 dB), the bandwidth and the shape error at ff_wcs_cold (270.1 MHz, 3.31 %), f-20/f3 at ss_bcs_cold (2.514), and the test amplitude at ss_bcs_cold (111.3 mV), sf_cold_lv (110.8 mV) and ff_bcs_hot_lv (89.1 mV).
 
 `make mismatch` (doc/mismatch.md) trims and measures eight fixed seeds of the kit's mismatch at typ, on commit 49a1318 (2026-12-21 04:01 to 04:23 UTC), whose circuits are those of this datasheet. The picked codes are 4 to 6, the bandwidth at the pick 248.7 to 259.4 MHz, the transimpedance 59.19 to 60.39 dBohm, BQ2's Q at code 7 0.852 to 0.975, and the output offset -25.7 to +8.1 mV (10.9 mV sample sigma). The specification sets no offset limit. The test-mode amplitude over the same eight seeds is a row of section 5.
 
@@ -307,7 +307,7 @@ Every row that is not met is listed in signoff/pending with its reason and attem
 | testmode_amplitude_corners | 89.1 to 119.5 mV over process, supply and temperature | 90 to 110 mV | the test charge does not follow the partly MIM filter nodes over process, and the sections' gains fall with temperature; three attempts on the injector left out (section 8.3) |
 | shape_20db | 2.497 at slow_cold, 2.558 to 2.568 elsewhere | 2.528 to 2.684 | the slow corners pick code 4, where BQ2 is slower against the other sections than at code 7 |
 | bq2_f0 | 9.34 % at fast_cold and code 0, at most 4.38 % elsewhere | 5 % | the cells and the rows' wiring fill most of BQ2's nodes at code 0, so its range is 1.72 at fast_cold against 1.93 |
-| crossed corners | see section 11 | the specification's rows | the landing at seven crossings and five one-corner misses |
+| crossed corners | see section 11 | the specification's rows | the landing at seven crossings, the test amplitude at three, the bandwidth, the shape error and f-20/f3 at one each, and the transimpedance at 85 C with fast transistors and bcs passives, at either supply |
 | sweep CPU | about 63 s of CPU for one test-mode sweep, 1.5 to 4.3 minutes for a bench run with its trim | 40 s and 90 s | section 5 of the design note on sweep CPU |
 | plate switch at the slow corners | 0.987 of the VINJ pin at FIRE + 1.3 ns | 0.99 | the feed current still flows through the switch at that time; 0.991 at typ and 0.994 at fast_cold |
 | BQ1 and the real pole drawn | schematics with estimated wire loads | a configuration of kind analog each, with its locked row | not built yet |
